@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
+SIZES := tests/cases/sizes_cell11t.json
+SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
+
+.PHONY: all layouts test unit signoff clean
+
+all: $(VENV)/installed layouts
+
+layouts: build/cell11t.gds
+
+# ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# LAYOUTS AND NETLISTS
+build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
+	$(BLEMRA) cell cell11t --sizes $(SIZES) -o build/cell11t.gds
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: all
+	$(PY) -m pytest -q
+
+signoff: layouts
+	signoff run signoff/sram11t.toml
+
+clean:
+	rm -rf build

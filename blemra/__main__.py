@@ -1,0 +1,5 @@
+import sys
+
+from blemra.cli import main
+
+sys.exit(main())

@@ -1,0 +1,40 @@
+"""Entry point for klayout -zz -r: draws one cell from a sizes file into a GDS file.
+
+klayout passes -rd values as globals: cell, sizes, out and root.
+"""
+
+import os
+import sys
+import traceback
+
+sys.path.insert(0, root)  # noqa: F821, set by klayout -rd
+
+import klayout.db as db  # noqa: E402
+
+from blemra import sizes as sizes_file, tech  # noqa: E402
+from blemra.cells import builder  # noqa: E402
+
+
+def main():
+    checked = sizes_file.load(sizes, cell)  # noqa: F821
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    layout.technology_name = tech.TECHNOLOGY
+    db.Library.library_by_name(tech.PCELL_LIBRARY)
+    top = layout.create_cell(cell)  # noqa: F821
+    builder(cell)(top, checked["width_um"])  # noqa: F821
+    partial = out + ".partial"  # noqa: F821
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(partial, options)
+    os.replace(partial, out)  # noqa: F821
+
+
+try:
+    main()
+except Exception as error:  # klayout -zz exits 0 after an uncaught exception, so exit non-zero here
+    if isinstance(error, sizes_file.SizesError):
+        print(f"error: {error}", file=sys.stderr)
+    else:
+        traceback.print_exc()
+    sys.exit(1)

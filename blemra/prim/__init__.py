@@ -1,0 +1,6 @@
+from blemra.prim.crosspair import CrossPair
+from blemra.prim.mosstack import MosStack
+from blemra.prim.strap import Strap
+from blemra.prim.tapring import TapRing
+
+__all__ = ["CrossPair", "MosStack", "Strap", "TapRing"]

@@ -1,0 +1,74 @@
+"""Reading and checking a sizes file."""
+
+import json
+import math
+from pathlib import Path
+
+GRID_UM = 0.01
+MIN_WIDTH_UM = 0.15
+MAX_WIDTH_UM = 5.0
+LENGTH_UM = 0.13
+
+WIDTHS = {
+    "cell11t": ("M1_M3", "M2_M4", "M5_M6", "M7", "M10", "M8", "M9", "M11"),
+}
+
+
+class SizesError(ValueError):
+    pass
+
+
+def on_grid(value, grid=GRID_UM):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check(data, cell, where="sizes"):
+    """The widths and length of a parsed sizes file, or SizesError saying what is wrong."""
+    if cell not in WIDTHS:
+        raise SizesError(f"{where}: no cell {cell!r}; known cells are {', '.join(WIDTHS)}")
+    if not isinstance(data, dict):
+        raise SizesError(f"{where}: expected a JSON object, found {type(data).__name__}")
+    if data.get("cell") != cell:
+        raise SizesError(f"{where}: the file is for cell {data.get('cell')!r}, not {cell!r}")
+
+    length = data.get("length_um")
+    if not isinstance(length, (int, float)) or isinstance(length, bool) or not math.isclose(length, LENGTH_UM):
+        raise SizesError(f"{where}: length_um must be {LENGTH_UM} for this release, found {length!r}")
+
+    widths = data.get("width_um")
+    if not isinstance(widths, dict):
+        raise SizesError(f"{where}: width_um must be an object of widths in um")
+    wanted = WIDTHS[cell]
+    missing = [name for name in wanted if name not in widths]
+    unknown = [name for name in widths if name not in wanted]
+    if missing or unknown:
+        raise SizesError(f"{where}: width_um must hold exactly {', '.join(wanted)}"
+                         + (f"; missing {', '.join(missing)}" if missing else "")
+                         + (f"; unknown {', '.join(unknown)}" if unknown else ""))
+
+    checked = {}
+    for name in wanted:
+        value = widths[name]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SizesError(f"{where}: width {name} is {value!r}, not a number of um")
+        if not MIN_WIDTH_UM - 1e-9 <= value <= MAX_WIDTH_UM + 1e-9:
+            raise SizesError(f"{where}: width {name} = {value} um lies outside {MIN_WIDTH_UM} to {MAX_WIDTH_UM} um")
+        if not on_grid(value):
+            raise SizesError(f"{where}: width {name} = {value} um is not a multiple of {GRID_UM * 1000:.0f} nm "
+                             "(the kit's PCell drops contacts on other widths under 0.3 um)")
+        checked[name] = round(value, 3)
+    return {"length_um": LENGTH_UM, "width_um": checked}
+
+
+def load(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: can't read the sizes file ({error.strerror or error})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
+    return check(data, cell, str(path))

@@ -1,0 +1,103 @@
+"""IHP SG13G2 layers and the rule values that the generators draw to.
+
+Values are in um and come from the kit's layout rules (SG13G2 layout rules, chapters 5 and 7) as the KLayout
+deck reads them from its rule table. Each constant names its rule.
+"""
+
+DBU = 0.001  # um per database unit
+GRID = 0.005  # drawing grid of the offgrid rules
+KIT = "ihp-sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PIN_DATATYPE = 2
+LABEL_DATATYPE = 25
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
+
+# ACTIVE AREA
+ACT_WIDTH = 0.15  # Act.a
+ACT_SPACE = 0.21  # Act.b
+ACT_EXTENSION = 0.23  # Act.c, drain or source beyond the gate
+
+# POLY
+GAT_WIDTH = 0.13  # Gat.a
+GAT_SPACE = 0.18  # Gat.b
+GAT_ENDCAP = 0.18  # Gat.c, extension over Activ
+GAT_ACT_SPACE = 0.07  # Gat.d
+GAT_AREA = 0.09  # Gat.e, um2
+
+# CONTACT
+CNT_SIZE = 0.16  # Cnt.a
+CNT_SPACE = 0.18  # Cnt.b
+CNT_ACT_ENCLOSURE = 0.07  # Cnt.c
+CNT_GAT_ENCLOSURE = 0.07  # Cnt.d
+CNT_GAT_ACT_SPACE = 0.14  # Cnt.e, contact on poly to Activ
+CNT_ACT_GAT_SPACE = 0.11  # Cnt.f, contact on Activ to poly
+
+# METAL1
+M1_WIDTH = 0.16  # M1.a
+M1_SPACE = 0.18  # M1.b
+M1_CNT_ENDCAP = 0.05  # M1.c1
+M1_AREA = 0.09  # M1.d, um2
+
+# VIA1, VIA2
+VIA_SIZE = 0.19  # V1.a, V2.a
+VIA_SPACE = 0.22  # V1.b, V2.b
+M1_VIA_ENCLOSURE = 0.01  # V1.c
+VIA_ENCLOSURE = 0.005  # M2.c, M3.c
+VIA_ENDCAP = 0.05  # V1.c1, M2.c1, V2.c1
+
+# METAL2, METAL3
+MN_WIDTH = 0.20  # M2.a, M3.a
+MN_SPACE = 0.21  # M2.b, M3.b
+MN_AREA = 0.144  # M2.d, M3.d, um2
+
+# WELLS AND IMPLANT
+NW_WIDTH = 0.62  # NW.a
+NW_PACT_ENCLOSURE = 0.31  # NW.c, NWell around P+ Activ
+NW_NACT_SPACE = 0.31  # NW.d, NWell to N+ Activ outside it
+NW_TIE_ENCLOSURE = 0.24  # NW.e, NWell around its N+ tie
+NW_PTIE_SPACE = 0.24  # NW.f, NWell to a P+ substrate tie
+PSD_WIDTH = 0.31  # pSD.a
+PSD_PACT_ENCLOSURE = 0.03  # pSD.c1, around a P+ tie in PWell
+PSD_NACT_SPACE = 0.18  # pSD.d, to unrelated N+ Activ in PWell
+PSD_NGATE_SPACE = 0.30  # pSD.j, to an NFET gate
+LATCHUP_TIE_DISTANCE = 20.0  # LU.b, from N+ Activ in PWell to a substrate tie
+
+# PCELL FOOTPRINT
+# SG13_dev's nmos and pmos with ng = 1, as drawn at the origin: source and drain pads of CNT_SIZE plus
+# Cnt.c on each side, a gate at Cnt.f from the contacts, and under 0.3 um a dog-bone whose narrow channel
+# is centred on the pads with Cnt.c + Gat.d from contact to gate.
+PAD = CNT_SIZE + 2 * CNT_ACT_ENCLOSURE  # 0.30
+
+
+def footprint(width, gate_length=0.13):
+    """Where the PCell of this width puts its parts, relative to its origin: a dict of um values."""
+    narrow = width < PAD - 1e-9
+    gap = CNT_ACT_ENCLOSURE + GAT_ACT_SPACE if narrow else CNT_ACT_GAT_SPACE
+    gate_left = CNT_ACT_ENCLOSURE + CNT_SIZE + gap
+    length = round(2 * gate_left + gate_length, 3)
+    height = PAD if narrow else width
+    middle = height / 2
+    return {
+        "narrow": narrow,
+        "length": length,
+        "height": round(height, 3),
+        "gate": (round(gate_left, 3), round(gate_left + gate_length, 3)),
+        "channel": (round(middle - width / 2, 3), round(middle + width / 2, 3)),
+        "poly": (round(middle - width / 2 - GAT_ENDCAP, 3), round(middle + width / 2 + GAT_ENDCAP, 3)),
+        "columns": ((CNT_ACT_ENCLOSURE, CNT_ACT_ENCLOSURE + CNT_SIZE),
+                    (round(length - CNT_ACT_ENCLOSURE - CNT_SIZE, 3), round(length - CNT_ACT_ENCLOSURE, 3))),
+        "pads": ((0.0, PAD), (round(length - PAD, 3), length)),
+    }

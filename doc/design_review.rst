@@ -1,0 +1,333 @@
+Design review
+=============
+
+cell11t is a 6T write latch with an isolated read port (M7 to M11), built
+from the kit's thin-oxide devices at 1.2 V. The array supply VDDA drops to a
+0.6 V retention rail between bursts. Most of the risk is in the read port at
+ss_m40. There, M9's gate only reaches VDDA minus the threshold of M10, so a
+read 0 sinks a few uA against the keeper. The floating gates G8 and G9 keep
+the value of the last read, so every read bench has to set up the history
+that precedes a read.
+
+This first landing holds the cell11t schematic and layout, the snm bench and
+signoff/sram11t.toml with two planted faults: Q shorted to N in the layout
+(entries lvs, spec:read_snm and spec:read_snm_ratio) and a contact closer to
+poly than Cnt.f (drc). Every other part is listed in signoff/pending under
+the key given in the tables until it exists. Keys of the form
+``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
+project's own items.
+
+Findings of the design review
+-----------------------------
+
+These are the findings DR1 to DR10 of the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - With Q shorted to N, only M11 fights the pull-down in a read, so read
+       SNM stays just above the 200 mV row at fs_125 and ff_125 and the
+       read_snm entry of the fault is not caught.
+     - The locked row read_snm_ratio (read SNM at least 90% of hold SNM),
+       which the short brings to about half. The fault has three entries.
+       While spec:read_snm is not caught, it stays in as a listed miss with
+       its figure.
+     - The faults check of ``signoff run signoff/sram11t.toml``, through the
+       three entries of the Q-to-N fault. In that run on the extracted cell,
+       lvs and read_snm_ratio (51.3 % at fs_125) catch the short, and read
+       SNM stays at 203.1 mV at fs_125, so the read_snm entry is the listed
+       miss ``sram11t:faults:q_short_n_read_snm``. Recording the figure in
+       the sizing output waits in ``blemra:sizing``.
+   * - DR2
+     - high
+     - A single cut VSS strap in the tile is no open for LVS. Row rails cross
+       every strap column, and any piece that holds a p-tap joins VSS again
+       through the substrate.
+     - The coverage check requires every strap column to be one unbroken
+       shape, and the opened strap is its command fault. Where a group of
+       cells without taps can lose its last metal path, a second fault cuts
+       it there and must fail lvs.
+     - Not built yet. The coverage check and its planted cases wait in
+       ``blemra:own-checks``, and the tile with both faults waits in
+       ``blemra:tile``.
+   * - DR3
+     - high
+     - At ss_m40 the cell sinks only a few uA, and the schematic column lacks
+       the RBL wire, so RBL swing is far slower than the sizing column
+       predicts. The slowest read (a read 0 after a read 1 and a rewrite) is
+       not the one simulated. A minimum-length keeper stalls RBL, so the
+       read bench can pass a read that never senses.
+     - The sizing column carries RBL wire capacitance, and later the
+       extracted value. Sizing and the read bench use the read-after-rewrite
+       history. The keeper is long and narrow. The read bench prints
+       dout_errors for the locked row read_correct.
+     - Not built yet: ``sram11t:spec:rbl_swing`` and
+       ``sram11t:spec:read_correct`` (read bench on the tile), and
+       ``blemra:sizing`` (wire load, read history, agreement with the
+       extracted tile within 10% at ss_m40). At the first sizes the column
+       study below gives 1389 ps to 100 mV of swing at ss_m40.
+   * - DR4
+     - medium
+     - A single skewed inverter on RBL outputs not Q, so every pattern bit
+       reads wrong, and the user's load on DOUT sits on the keeper gate.
+     - A second inverter drives DOUT, and the keeper is gated from the
+       internal sense node.
+     - Not built yet: ``sram11t:spec:read_correct`` and
+       ``sram11t:spec:pattern_errors``, with the tile in ``blemra:tile``.
+   * - DR5
+     - medium
+     - A write bench that only pulls Q down misses a weak write on the other
+       side. With unequal pairs the unmeasured side can be the weaker one,
+       and no figure shows it.
+     - The latch pairs share one width, and the write bench measures both
+       sides and reports the smaller.
+     - The sizes file holds one width for each latch pair (M1_M3, M2_M4,
+       M5_M6), and blemra/sizes.py rejects any other width name, so unequal
+       pairs cannot be sized. The both-sides write bench and its asymmetric
+       case wait in ``sram11t:spec:write_margin``.
+   * - DR6
+     - medium
+     - Parallel Optuna workers reseed the sampler, and resumed studies keep
+       stale RUNNING trials, so two runs with one seed give different sizes.
+       ngspice exits 0 after a failed measure, which a parser can read as 0.
+     - One seeded sampler with n_jobs = 1 and corners in parallel inside a
+       trial. Only COMPLETE trials count, stale trials become FAIL on load,
+       and a missing or empty figure makes a trial infeasible.
+     - Not built yet: ``blemra:sizing`` (the repeat, kill-and-resume and
+       empty-figure runs).
+   * - DR7
+     - medium
+     - By the design review's estimate, sixty trials at 15 corners with DRV
+       stepped by 5 mV take more than five core-hours, and one process per
+       process corner uses at most five cores.
+     - DRV by bisection, one worker per corner (nproc at a time), and the
+       pattern and wake rows on the winning sizes only.
+     - Not built yet: ``blemra:sizing`` (the two-trial sizing run with its
+       time recorded).
+   * - DR8
+     - medium
+     - By the architecture's estimate, the planned CI stages hold about 130
+       core-minutes of simulation, which is over an hour on two cores. An
+       unpinned ngspice also used two threads.
+     - Bisection in the wake and DRV benches, a 0.1 ns maximum step outside
+       measurement windows, single-threaded ngspice with nproc runs, and
+       stage times printed by .ci/run.
+     - .ci/run prints the time of each stage, and signoff runs every
+       ngspice process with one thread. The run under ``taskset -c 0,1``
+       waits in ``blemra:ci-time``, and the wake and DRV bisections come with
+       their benches. Both study drivers below run ngspice with one thread
+       and at most nproc runs at a time.
+   * - DR9
+     - medium
+     - An operating point cannot keep G9 high after a read 0, so a leakage
+       bench built on ``op`` never sees the state where M11 holds off the
+       full RBL voltage.
+     - The leak bench makes the state with a transient read 0 and measures
+       after settling.
+     - Not built yet: ``sram11t:spec:hold_leakage``. The leakage study below
+       makes the state by a transient and finds G9 still at 512 mV after
+       10 us.
+   * - DR10
+     - medium
+     - In the design review's runs, the pull-up fault was caught by only 0.4
+       to 7 mV of write margin, so any sizing change can hide it.
+     - The sizing output records the fault's figure on the winning sizes. If
+       the fault is no longer caught it stays in as a listed miss, and the
+       design is not weakened to catch it.
+     - Not built yet: the fault needs the write bench
+       (``sram11t:spec:write_margin``), and its figure on the winning sizes
+       waits in ``blemra:sizing``.
+
+Second review of the plan
+-------------------------
+
+The second review of the plan raised three further cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 26 12 26 23
+
+   * - case
+     - severity
+     - failing case
+     - status
+     - fix
+     - covered by
+   * - S1
+     - high
+     - A read 0 after a rewrite at ss_m40 has little current to spare over
+       the keeper. About 80 mV of threshold shift, summed over M10 and M9,
+       makes RBL fall too slowly to reach the sense point within the read,
+       so DOUT stays 1. No planned run applies mismatch to the read path.
+     - still open and listed
+     - Run the read-after-rewrite column under kit mismatch at ss_m40 and
+       sf_m40, and require a correct DOUT at a yield set for 64 cells. Size
+       M9, M10, M11 and the keeper to it, and set the RWL width at which
+       DOUT is judged.
+     - The column study below shows the case. The Monte Carlo read column
+       and the sizing that uses it wait in ``blemra:mc``.
+   * - S2
+     - medium
+     - If the retention switch is driven with the wrong sense, VDDA is left
+       floating near 1.2 V in sleep. The data lives on stored charge for the
+       short sleep interval of a bench, so the pattern and wake benches
+       still pass.
+     - not built yet
+     - A DC operating point of the tile with SLEEP high at every corner must
+       put VDDA within 20 mV of VRET. The sleep intervals of the pattern and
+       wake benches start from that settled state.
+     - The tile does not exist, so nothing was simulated. The rule is part
+       of ``blemra:tile`` and of the pattern and wake rows.
+   * - S3
+     - low
+     - The leakage row sets every terminal to 0.6 V. In the sleeping tile,
+       BL and BLB stay at opposite full levels, and a precharged RBL stays at
+       1.2 V, so the bench measures a bias that never occurs.
+     - not built yet
+     - The leak bench sets only VDDA to {vdd}. It holds RBL at 1.2 V and
+       BL/BLB at 1.2 V and 0 V in both polarities for each state, sums the
+       current delivered by every source and reports the worst.
+     - The leakage study below gives 28.4 pA against 18.5 pA, which is
+       still 35 times under the 1 nA row. The leak bench waits in
+       ``sram11t:spec:hold_leakage``.
+
+Studies
+-------
+
+Both studies run on the schematic netlist of the first sizes, which
+``make layouts`` writes to build/spice/cell11t.spice.
+
+Each run has its own folder under /tmp/blemra-studies, with the kit's
+.spiceinit and one ngspice thread. No waveforms are written.
+
+Read column under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/studies/read_column_mismatch.sp models one 8-row column. One
+selected cell is read as 1, rewritten to 0, precharged and read as 0, with
+the second RWL pulse held for 20 ns. Seven unselected cells hold 1 with N
+high, so they do not help the read 0. RBL carries 12 fF plus 5 fF of wire.
+The periphery is our stand-in until the tile exists:
+
+- precharge pmos 1/0.13 um
+- sense inverter with pmos 1.2/0.13 um and nmos 0.15/0.13 um
+- keeper pmos 0.15/2 um, gated from the sense node
+- DOUT inverter with pmos 0.6/0.13 um and nmos 0.3/0.13 um, loaded with 5 fF
+
+Every device carries the kit's mismatch (mos_ss_mismatch and
+mos_sf_mismatch). Seeds 1 to 100 are used at both corners, so each sample
+has the same draws at both.
+
+.. code-block:: sh
+
+   python3 benches/studies/run_read_mismatch.py --corners ss_m40 sf_m40 --samples 100 --first-seed 1 --out /tmp/blemra-studies/read_mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_m40
+     - sf_m40
+   * - nominal, RWL to 100 mV of RBL swing
+     - 1389 ps
+     - 761 ps
+   * - nominal, RWL to DOUT
+     - 5874 ps
+     - 2770 ps
+   * - nominal, RBL when the sense node switches
+     - 566 mV
+     - 613 mV
+   * - nominal, cell and keeper current at 100 mV of swing
+     - 4.03 and 0.86 uA
+     - 7.38 and 0.94 uA
+   * - samples with DOUT later than 2 ns
+     - 100 of 100
+     - 91 of 100
+   * - later than 5 ns
+     - 64
+     - 2
+   * - later than 10 ns
+     - 14
+     - 0
+   * - not sensed within 20 ns
+     - 2
+     - 0
+   * - slowest sample that sensed
+     - 14102 ps
+     - 7131 ps
+   * - read 1 wrong
+     - 0
+     - 0
+
+The case holds at ss_m40. The two samples that do not sense (seeds 68 and
+84) have threshold shifts of 90 and 79 mV summed over M9 and M10. That is
+2.7 and 2.4 times the 33 mV sigma of this sum in these draws. After 20 ns
+their RBL is still at 802 and 748 mV, and the cell current (2.95 and
+3.11 uA) is only a little above the keeper current (2.63 and 2.70 uA). RBL is
+therefore still creeping down, not stalled. Two of 100 is about 2% per cell,
+with a 95% interval of 0.24 to 7%. At that rate a 64-cell tile holds such a
+cell with a probability of about 73%, and the interval runs from 14 to 99%.
+
+Note that the keeper current is 0.86 uA only at 100 mV of swing. In the two
+samples that do not sense, with RBL at 0.75 to 0.8 V, it is 2.6 to 2.7 uA,
+so comparing the cell current with 0.86 uA understates the keeper.
+
+The nominal read at ss_m40 already misses the 1000 ps rbl_swing row at the
+first sizes with the wire load, as the design review expected, and sizing
+must cover it. With a static sense the same read needs 5.9 ns from RWL to
+DOUT. The read bench must therefore set the RWL width at which DOUT is
+judged, and the Monte Carlo column must use that width.
+
+Hold leakage at the tile's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/studies/leak_tile_bias.sp runs at tt_27. It writes each state, or
+for the read-0 state writes it and reads it, at 1.2 V. VDDA then falls to
+0.6 V, and the terminals move to one of three biases. Each figure is the sum
+of the currents delivered by all sources, averaged over 9 to 10 us.
+
+.. code-block:: sh
+
+   benches/studies/run_deck.sh benches/studies/leak_tile_bias.sp /tmp/blemra-studies/leak
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - all terminals at 0.6 V
+     - BL 1.2 V, BLB 0 V, RBL 1.2 V
+     - BL 0 V, BLB 1.2 V, RBL 1.2 V
+   * - Q = 0
+     - 18.4 pA
+     - 28.2 pA
+     - 19.4 pA
+   * - Q = 1
+     - 11.4 pA
+     - 8.2 pA
+     - 17.0 pA
+   * - after a read 0
+     - 18.5 pA
+     - 28.4 pA
+     - 19.6 pA
+
+The worst figure is 28.4 pA at the tile's bias against 18.5 pA with shared
+terminals (154%). RBL adds 4.3 pA through M11 (10.8 pA against 6.5 pA).
+The bitline at 1.2 V adds 2.1 pA through M5, and VDDA adds 3.5 pA that flows
+through M3 and M6 into the bitline at 0 V. The case is right about the bias,
+and the row still holds by a wide margin at the first sizes. The falling
+VDDA couples G8 below ground, and G8 recovers slowly, so the Q = 0 and
+read-0 figures are still rising a little at 10 us.
+
+After a read 0, G9 is still at 512 mV at 10 us and N is at ground. At the
+first sizes, N is also at ground in the plain Q = 0 state, because G9 rests
+at 207 mV and M8 is off. The read-0 state therefore leads the Q = 0 state by
+only 0.1 pA. A test that the read-0 state is the largest needs a tolerance
+for this.

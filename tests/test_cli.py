@@ -1,0 +1,77 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIRST = ROOT / "tests" / "cases" / "sizes_cell11t.json"
+PORTS = {"WL", "BL", "BLB", "RWL", "RBL", "VDDA", "VSS"}
+INNER = {"Q", "QB", "N", "G8", "G9"}
+
+
+def blemra(*arguments):
+    return subprocess.run([sys.executable, "-m", "blemra", *map(str, arguments)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300, env={**__import__("os").environ, "PYTHONPATH": str(ROOT)})
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    (top,) = layout.top_cells()
+    found = set()
+    for index in layout.layer_indexes():
+        found |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    return top.name, found
+
+
+@pytest.fixture
+def sizes(tmp_path):
+    def make(change):
+        data = json.loads(FIRST.read_text())
+        change(data)
+        path = tmp_path / "sizes.json"
+        path.write_text(json.dumps(data))
+        return path
+    return make
+
+
+def test_cell_draws_a_labelled_gds_and_its_netlist(tmp_path):
+    out = tmp_path / "cell11t.gds"
+    done = blemra("cell", "cell11t", "--sizes", FIRST, "-o", out)
+    assert done.returncode == 0, done.stderr
+    name, found = labels(out)
+    assert name == "cell11t"
+    assert PORTS | INNER <= found
+    assert (tmp_path / "spice" / "cell11t.spice").read_text().count("sg13_lv_") == 11
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["width_um"].update(M9=0.505), "not a multiple of 10 nm"),
+    (lambda data: data["width_um"].pop("M5_M6"), "missing M5_M6"),
+])
+def test_bad_sizes_stop_before_anything_is_written(tmp_path, sizes, change, message):
+    out = tmp_path / "cell11t.gds"
+    out.write_bytes(b"earlier layout")
+    done = blemra("cell", "cell11t", "--sizes", sizes(change), "-o", out)
+    assert done.returncode != 0
+    assert message in done.stderr and done.stderr.startswith("error:")
+    assert out.read_bytes() == b"earlier layout"
+    assert not (tmp_path / "spice").exists()
+
+
+def test_garbled_and_missing_sizes(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "cell11t", "width_um": ')
+    for path, message in ((garbled, "not valid JSON"), (tmp_path / "none.json", "can't read")):
+        done = blemra("cell", "cell11t", "--sizes", path, "-o", tmp_path / "x.gds")
+        assert done.returncode != 0 and message in done.stderr
+        assert not (tmp_path / "x.gds").exists()
+
+
+def test_unknown_cell_and_bad_output(tmp_path):
+    assert blemra("cell", "nocell", "--sizes", FIRST, "-o", tmp_path / "x.gds").returncode == 2
+    done = blemra("cell", "cell11t", "--sizes", FIRST, "-o", tmp_path / "x.oas")
+    assert done.returncode != 0 and ".gds" in done.stderr

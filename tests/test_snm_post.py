@@ -1,0 +1,256 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "snm_post.py"
+CASES = ROOT / "tests" / "cases" / "snm"
+SUPPLY = 1.2
+
+spec = importlib.util.spec_from_file_location("snm_post", POST)
+snm_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(snm_post)
+
+
+# HELPERS
+
+def limit(row):
+    with open(ROOT / "signoff" / "sram11t.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(entry["min"] for entry in rows if entry["name"] == row)
+
+
+def butterfly(low_lobe, high_lobe, supply=SUPPLY):
+    """Two step-like inverter curves, as (q, qb) polylines, with known lobes.
+
+    Curve A (Q swept) holds QB at the supply up to Q = low_lobe and falls to 0
+    at Q = supply - high_lobe. Curve B (QB swept) holds Q at the supply up to
+    QB = high_lobe and falls to 0 at QB = supply - low_lobe. Mirrored into the
+    (Q, QB) plane, B's corner (0, supply - low_lobe) and A's corner
+    (low_lobe, supply) lie on one 45 degree line, so the Q-low square spans
+    them and its side is low_lobe. In the same way A's corner
+    (supply - high_lobe, 0) and B's corner (supply, high_lobe) bound the Q-high
+    square of side high_lobe. Both curves are straight between these corners,
+    so no other square is larger.
+    """
+    assert low_lobe + high_lobe < supply
+    curve_a = (np.array([0, low_lobe, supply - high_lobe, supply]),
+               np.array([supply, supply, 0, 0]))
+    curve_b = (np.array([supply, supply, 0, 0]),
+               np.array([0, high_lobe, supply - low_lobe, supply]))
+    return curve_a, curve_b
+
+
+def sample(curve, swept, step=0.001):
+    """A polyline resampled on a sweep grid that keeps its corners."""
+    q, qb = curve
+    forced, other = (q, qb) if swept == "q" else (qb, q)
+    grid = np.union1d(np.round(np.arange(0, forced[-1] + step / 2, step), 9), np.round(forced, 9))
+    response = np.interp(grid, forced, other)
+    return (grid, response) if swept == "q" else (response, grid)
+
+
+def write_curve(path, curve):
+    q, qb = curve
+    sweep = q if path.name.endswith("_q.dat") else qb
+    with open(path, "w") as handle:
+        handle.write(" v-sweep           v(xdut.q)         v(xdut.qb)       \n")
+        for row in zip(sweep, q, qb):
+            handle.write(" " + "  ".join(f"{value:.10e}" for value in row) + " \n")
+
+
+def write_butterfly(folder, mode, low_lobe, high_lobe):
+    curve_a, curve_b = butterfly(low_lobe, high_lobe)
+    write_curve(folder / f"{mode}_force_q.dat", sample(curve_a, "q"))
+    write_curve(folder / f"{mode}_force_qb.dat", sample(curve_b, "qb"))
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(SUPPLY))
+    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def assert_fails(folder, message):
+    result, figures = run_post(folder)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert not figures
+    assert message in result.stderr
+
+
+def brute_force_lobes(curve_a, curve_b, step=0.0001):
+    """Largest squares by a search over corners in the (Q, QB) plane.
+
+    The lower left corner walks along the lower curve in steps of at most
+    0.1 mV in either coordinate, and for each corner the longest side that
+    keeps the upper right corner under the upper curve is found by bisection.
+    The upper curve is read as QB over Q by plain interpolation, so the search
+    shares no code with the rotated distance of the post script. It can only
+    undershoot, by about one step.
+    """
+    def walk(curve):
+        q, qb = (np.asarray(values, dtype=float) for values in curve)
+        length = np.concatenate([[0], np.cumsum(np.maximum(abs(np.diff(q)), abs(np.diff(qb))))])
+        position = np.union1d(np.arange(0, length[-1], step), length)
+        return np.interp(position, length, q), np.interp(position, length, qb)
+
+    def as_function(curve):
+        q, qb = (np.asarray(values, dtype=float) for values in curve)
+        order = np.lexsort((qb, q))
+        return q[order], qb[order]
+
+    def fit(lower, upper):
+        corner_q, corner_qb = walk(lower)
+        upper_q, upper_qb = as_function(upper)
+
+        def inside(side):
+            right = corner_q + side
+            return (corner_qb + side <= np.interp(right, upper_q, upper_qb)) & (right <= upper_q[-1])
+
+        short = np.zeros_like(corner_q)
+        long = np.full_like(corner_q, SUPPLY)
+        for _ in range(40):
+            middle = (short + long) / 2
+            fits = inside(middle)
+            short = np.where(fits, middle, short)
+            long = np.where(fits, long, middle)
+        return float(np.where(inside(short), short, 0).max())
+
+    return fit(curve_b, curve_a), fit(curve_a, curve_b)
+
+
+# LARGEST SQUARE
+
+def test_hand_calculation():
+    # Q-low square from (0, 0.45) to (0.55, 1.0), Q-high square from (0.70, 0)
+    # to (1.0, 0.30), see butterfly().
+    curve_a, curve_b = butterfly(0.55, 0.30, supply=1.0)
+    low, high = snm_post.largest_square(curve_a, curve_b)
+    assert low == pytest.approx(0.55, abs=1e-12)
+    assert high == pytest.approx(0.30, abs=1e-12)
+
+
+def test_hand_calculation_brute_force():
+    curve_a, curve_b = butterfly(0.55, 0.30, supply=1.0)
+    low, high = brute_force_lobes(sample(curve_a, "q"), sample(curve_b, "qb"))
+    assert low == pytest.approx(0.55, abs=0.001)
+    assert high == pytest.approx(0.30, abs=0.001)
+
+
+def test_sampled_curves_keep_exact_lobes():
+    curve_a, curve_b = butterfly(0.41, 0.37)
+    lobes = snm_post.largest_square(sample(curve_a, "q"), sample(curve_b, "qb"))
+    assert lobes == pytest.approx((0.41, 0.37), abs=1e-9)
+
+
+@pytest.mark.parametrize("low_lobe, high_lobe", [(0.30, 0.50), (0.50, 0.30)])
+def test_smaller_lobe_either_side(tmp_path, low_lobe, high_lobe):
+    assert snm_post.largest_square(*butterfly(low_lobe, high_lobe)) == pytest.approx(
+        (low_lobe, high_lobe), abs=1e-12)
+    write_butterfly(tmp_path, "hold", low_lobe, high_lobe)
+    write_butterfly(tmp_path, "read", low_lobe, high_lobe)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_snm_mv"] == pytest.approx(300, abs=0.001)
+    assert figures["read_snm_mv"] == pytest.approx(300, abs=0.001)
+
+
+# LIMITS
+
+@pytest.mark.parametrize("hold, read, read_mv, ratio_pct", [
+    ((0.210, 0.250), (0.1995, 0.250), 199.5, 95.0),
+    ((0.210, 0.250), (0.2005, 0.250), 200.5, 95.476),
+    ((0.500, 0.500), (0.4495, 0.600), 449.5, 89.9),
+    ((0.500, 0.500), (0.4505, 0.600), 450.5, 90.1),
+])
+def test_figures_near_limits(tmp_path, hold, read, read_mv, ratio_pct):
+    write_butterfly(tmp_path, "hold", *hold)
+    write_butterfly(tmp_path, "read", *read)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_snm_mv"] == pytest.approx(1e3 * min(hold), abs=0.001)
+    assert figures["read_snm_mv"] == pytest.approx(read_mv, abs=0.001)
+    assert figures["read_hold_ratio_pct"] == pytest.approx(ratio_pct, abs=0.001)
+
+    read_limit = limit("read_snm")
+    ratio_limit = limit("read_snm_ratio")
+    assert (figures["read_snm_mv"] >= read_limit) == (read_mv >= read_limit)
+    assert (figures["read_hold_ratio_pct"] >= ratio_limit) == (ratio_pct >= ratio_limit)
+
+
+# BAD INPUT
+
+def test_missing_input(tmp_path):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    (tmp_path / "read_force_qb.dat").unlink()
+    assert_fails(tmp_path, "read_force_qb.dat: missing")
+
+
+def test_empty_input(tmp_path):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    (tmp_path / "read_force_q.dat").write_text("")
+    assert_fails(tmp_path, "read_force_q.dat: empty")
+
+
+@pytest.mark.parametrize("case", ["garbled_text", "garbled_columns"])
+def test_garbled_input(case):
+    assert_fails(CASES / case, "hold_force_q.dat:13:")
+
+
+def test_flat_response(tmp_path):
+    # what ngspice writes when the forced net does not exist in the cell
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    q, _ = sample(butterfly(0.4, 0.4)[0], "q")
+    write_curve(tmp_path / "hold_force_q.dat", (q, np.zeros_like(q)))
+    assert_fails(tmp_path, "not an inverter's")
+
+
+def test_folded_curve(tmp_path):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    q, qb = sample(butterfly(0.4, 0.4)[0], "q")
+    qb = np.where((q > 0.60) & (q < 0.70), qb + 0.02, qb)
+    write_curve(tmp_path / "read_force_q.dat", (q, qb))
+    assert_fails(tmp_path, "too far from monotone")
+
+
+def test_one_lobe(tmp_path):
+    # Mirrored B runs on the anti-diagonal, which is curve A, for Q above
+    # half the supply, so the Q-high lobe is empty.
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    q_a = np.array([0, SUPPLY])
+    curve_a = (q_a, SUPPLY - q_a)
+    curve_b = (np.array([SUPPLY, SUPPLY / 2, 0.1 * SUPPLY, 0]),
+               np.array([0, SUPPLY / 2, 0.75 * SUPPLY, SUPPLY]))
+    write_curve(tmp_path / "hold_force_q.dat", sample(curve_a, "q"))
+    write_curve(tmp_path / "hold_force_qb.dat", sample(curve_b, "qb"))
+    assert_fails(tmp_path, "not bistable")
+
+
+# SIMULATED CURVES
+
+def test_tt_27_against_brute_force():
+    # curves written by benches/snm.sp on the schematic at tt_27, where
+    # signoff sim printed hold_snm_mv = 481.551
+    folder = CASES / "tt_27"
+    q_a, qb_a = snm_post.read_curve(folder / "hold_force_q.dat", "v(xdut.q)", "v(xdut.qb)")
+    qb_b, q_b = snm_post.read_curve(folder / "hold_force_qb.dat", "v(xdut.qb)", "v(xdut.q)")
+    lobes = snm_post.largest_square((q_a, qb_a), (q_b, qb_b))
+    assert 1e3 * min(lobes) == pytest.approx(481.551, abs=0.001)
+
+    # the two methods must agree within 2 mV in each lobe
+    searched = brute_force_lobes((q_a, qb_a), (q_b, qb_b))
+    assert searched == pytest.approx(lobes, abs=0.002)
