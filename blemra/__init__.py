@@ -1,1 +1,0 @@
-"""blemra: layout primitives and a decoupled-read 11T SRAM on IHP SG13G2."""

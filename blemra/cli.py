@@ -1,5 +1,3 @@
-"""The blemra command."""
-
 import argparse
 import os
 import shutil

@@ -1,7 +1,4 @@
-"""Entry point for klayout -zz -r: draws one cell from a sizes file into a GDS file.
-
-klayout passes -rd values as globals: cell, sizes, out and root.
-"""
+# Run by klayout -zz -r, which passes its -rd values (cell, sizes, out, root) as globals.
 
 import os
 import sys

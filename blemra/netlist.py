@@ -1,7 +1,4 @@
-"""Schematic netlists from the hand-written templates in schematic/ and a sizes file.
-
-Nothing here is shared with the layout generators, so that LVS compares two independent descriptions.
-"""
+# Nothing here is shared with the layout generators, so that LVS compares two independent descriptions.
 
 import re
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Reading and checking a sizes file."""
-
 import json
 import math
 from pathlib import Path

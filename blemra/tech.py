@@ -1,8 +1,5 @@
-"""IHP SG13G2 layers and the rule values that the generators draw to.
-
-Values are in um and come from the kit's layout rules (SG13G2 layout rules, chapters 5 and 7) as the KLayout
-deck reads them from its rule table. Each constant names its rule.
-"""
+# Rule values in um come from the kit's SG13G2 layout rules (chapters 5 and 7), as its KLayout deck reads them
+# from its rule table. Each constant names its rule.
 
 DBU = 0.001  # um per database unit
 GRID = 0.005  # drawing grid of the offgrid rules

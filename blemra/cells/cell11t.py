@@ -1,15 +1,3 @@
-"""The decoupled-read 11T bitcell, drawn from the primitives.
-
-Three rows of devices between a VSS rail at y = 0 and a VDDA rail at y = height:
-
-    row P   BL|M5|Q    nwell[ Q|M1|VDDA|M3|QB ]    QB|M6|BLB
-    row A   G8|M7|Q    Q|M2|VSS|M4|QB              QB|M10|G9
-    row R              VDDA|M8|N  (VSS)  RBL|M11|N|M9|VSS
-
-Bitlines run on Metal3, wordlines on Metal2. The latch's VSS column drops straight to the rail between M8
-and M11, so N crosses it on a Metal2 bridge under row R, and M8's VDDA climbs to the top rail on Metal3.
-"""
-
 import dataclasses
 import math
 

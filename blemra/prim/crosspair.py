@@ -1,5 +1,3 @@
-"""Two inverters wired as a latch, from two MosStacks."""
-
 from blemra import tech
 from blemra.prim import draw
 from blemra.prim.mosstack import MosStack

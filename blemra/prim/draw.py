@@ -1,5 +1,3 @@
-"""Shapes shared by the primitives: boxes in um, contacts, vias and labels."""
-
 import klayout.db as db
 
 from blemra import tech

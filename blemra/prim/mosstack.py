@@ -1,5 +1,3 @@
-"""A row of transistors from the kit's SG13_dev PCells, with shared diffusion where nets and widths allow."""
-
 import dataclasses
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Supply rails on Metal1, with their taps."""
-
 from blemra import tech
 from blemra.prim import draw
 from blemra.prim.tapring import TapRing

@@ -1,5 +1,3 @@
-"""Substrate and well taps along a line."""
-
 from blemra import tech
 from blemra.prim import draw
 

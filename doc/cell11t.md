@@ -1,0 +1,49 @@
+# cell11t
+
+cell11t is the decoupled-read 11T bitcell: a 6T write latch (M1 to M6) and a read port (M7 to M11) that only ever loads Q and QB with gates. It is drawn from the primitives in blemra/prim with every transistor an SG13_dev PCell, and its schematic is written from schematic/cell11t.spice.
+
+## Ports
+
+| port | direction | layer | description |
+|---|---|---|---|
+| WL | input | Metal2, horizontal | write wordline, active high |
+| BL, BLB | inout | Metal3, vertical | write bitlines |
+| RWL | input | Metal2, horizontal | read wordline, active high |
+| RBL | output | Metal3, vertical | read bitline, precharged high, pulled low for a stored 0 |
+| VDDA | supply | Metal1 rail at the top edge | array supply, 1.2 V active and 0.6 V in retention |
+| VSS | ground | Metal1 rail at the bottom edge | ground and substrate |
+
+Q, QB, N, G8 and G9 are labelled on Metal1, so benches can probe them on the extracted netlist and under a layout fault.
+
+## Floorplan
+
+The devices stand in three rows between the VSS rail (y = 0) and the VDDA rail (y = pitch height). Each rail is centred on the cell's edge and carries a tap under it (a P+ substrate tie under VSS, an N+ well tie under VDDA), so a neighbour mirrored about that edge shares the rail and its tap.
+
+| row | left to right |
+|---|---|
+| P (top, pmos in the n-well) | BL, M5, Q; then Q, M1, VDDA, M3, QB; then QB, M6, BLB |
+| A (middle) | G8, M7, Q; then Q, M2, VSS, M4, QB; then QB, M10, G9 |
+| R (bottom) | VDDA, M8, N; a gap for the latch's VSS; RBL, M11, N, M9, VSS |
+
+The latch is one CrossPair. Each of its gates runs as one poly line from the nmos to the pmos, and the two cross-coupling wires use separate Metal1 tracks between rows A and P. The latch's VSS column drops straight to the rail through the gap in row R, so N crosses it on a Metal2 bridge under row R. M8's drain climbs to the VDDA rail on Metal3. M11 has no wordline contact of its own; a poly bar joins it to M10's, because the two would sit closer than the Via1 spacing.
+
+Devices that meet on a net share their source or drain pad only when their widths are equal. Where the widths differ, the step in the shared diffusion falls 0.04 um from a gate: a probe with the pads of a 0.4 um and a 0.5 um PCell forced to overlap gave two Gat.d errors in the kit's deck. MosStack therefore sets such devices apart and bridges them on Metal1.
+
+## Size
+
+At the hand-set first sizes (tests/cases/sizes_cell11t.json) the pitch is 4.51 um by 4.265 um, or 19.2 um2. The bounding box, which signoff reports as cell11t.area_um2, also holds the half of each rail and tap that lies outside the pitch, the n-well around the tie, and the pSD around the substrate tie: 22.1 um2 in `signoff run signoff/sram11t.toml`. That misses the 20 um2 stretch row, which is listed in signoff/pending.
+
+The generator places every row and routing level from the eight widths, so a new sizes file moves the rows rather than breaking the layout. `benches/studies/layout_sizes.sh` draws the cell for eight seeded random width sets between 0.15 and 1.0 um and runs signoff's drc and lvs on each; all eight pass.
+
+## Figures
+
+From `signoff run signoff/sram11t.toml` on the extracted layout at the first sizes:
+
+| figure | value | corner |
+|---|---|---|
+| read SNM, smallest of 15 corners | 419.0 mV | ff_125 |
+| read SNM, largest of 15 corners | 525.4 mV | ss_m40 |
+| read SNM over hold SNM | 100 % | every corner |
+| read SNM, mean minus 3 sigma of 40 mismatch samples | 452.3 mV | tt_27 |
+
+Read SNM equals hold SNM within a fraction of a mV, because the read port only adds the gates of M8 and M9 to Q and QB. With Q shorted to N (tests/faults/q_short_n.patch), M11 pulls Q toward RBL during a read and the ratio falls to 51.3 % at fs_125, while read SNM itself stays at 203.1 mV there.
