@@ -70,6 +70,8 @@ PSD_WIDTH = 0.31  # pSD.a
 PSD_PACT_ENCLOSURE = 0.03  # pSD.c1, around a P+ tie in PWell
 PSD_NACT_SPACE = 0.18  # pSD.d, to unrelated N+ Activ in PWell
 PSD_NGATE_SPACE = 0.30  # pSD.j, to an NFET gate
+PSD_PGATE_ENCLOSURE = 0.30  # pSD.i, around a PFET gate; the pmos PCell draws it
+PSD_TIE_SPACE = 0.03  # pSD.d1, to N+ Activ in NWell
 LATCHUP_TIE_DISTANCE = 20.0  # LU.b, from N+ Activ in PWell to a substrate tie
 
 # PCELL FOOTPRINT

@@ -8,7 +8,6 @@ scratch=${1:-/tmp/blemra-studies/layout_sizes}
 rm -rf "$scratch"
 mkdir -p "$scratch"
 rsync -a --exclude build --exclude .venv --exclude .git "$root/" "$scratch/repo/"
-[ -d "$root/../shared" ] && ln -s "$root/../shared" "$scratch/shared"
 cd "$scratch/repo"
 
 python3 - "$scratch" <<'PY'

@@ -10,6 +10,7 @@ EDGE = tech.ACT_SPACE / 2  # Activ to the cell's left and right edges
 STACK_PAD = (0.30, 0.48)  # Metal2 pad under a Via1-Via2 stack, meets M2.d
 LANDING = (0.32, tech.VIA_SIZE + 2 * tech.VIA_ENDCAP)  # Metal1 under a wordline Via1, meets M1.d
 STACK_M1 = (0.21, 0.43)  # Metal1 under a bitline stack, meets M1.d
+GATE_CLEARANCE = 0.29  # row R's top to a gate contact's centre
 
 
 def up(value):
@@ -45,12 +46,13 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
                  bridge_low + clear))
     top_r = y_r + padded_r
     bridge = round(y_r - clear, 3)
-    gate_r = up(max(top_r + 0.29, y_r + via_r + stack_m1 + tech.M1_SPACE + tech.M1_WIDTH / 2))
+    # a gate contact above row R clears its device's source and drain strips corner to corner by M1.b
+    gate_r = up(max(top_r + GATE_CLEARANCE, y_r + via_r + stack_m1 + tech.M1_SPACE + tech.M1_WIDTH / 2))
     poly_pad = tech.CNT_SIZE / 2 + tech.CNT_GAT_ENCLOSURE
     wordline_r = up(max(gate_r + 2 * poly_pad + tech.GAT_SPACE,
                         gate_r + tech.M1_WIDTH / 2 + tech.M1_SPACE + LANDING[1] / 2,
                         y_r + via_r - tech.VIA_SIZE / 2 - tech.VIA_ENCLOSURE + STACK_PAD[1] + tech.MN_SPACE + tech.MN_WIDTH / 2,
-                        top_r + LANDING[1] / 2 + 0.18))
+                        top_r + LANDING[1] / 2 + tech.M1_SPACE))
 
     # ROW A: the latch's nmos pair with M7 and M10
     def column_half(name):
@@ -60,7 +62,7 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
     y_a = up(max(*(landing_top + tech.M1_SPACE + column_half(name) for name in ("M7", "M10", "M2_M4")),
                  *(wordline_r + poly_pad + tech.GAT_ACT_SPACE + half[name] for name in ("M7", "M10", "M2_M4"))))
     top_a = y_a + max(half["M7"], half["M10"], half["M2_M4"])
-    track_q = up(top_a + 0.26)
+    track_q = up(top_a + tech.M1_SPACE + tech.M1_WIDTH / 2)
     track_qb = up(track_q + tech.M1_WIDTH + tech.M1_SPACE)
 
     # ROW P: the latch's pmos pair with M5 and M6
@@ -68,11 +70,11 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
                         y_a + max(widths["M7"], widths["M10"]) / 2 + tech.GAT_ENDCAP + tech.GAT_SPACE + poly_pad))
     y_p = up(max(track_qb + tech.M1_WIDTH / 2 + tech.M1_SPACE + column_half("M1_M3"),
                  top_a + tech.NW_NACT_SPACE + tech.NW_PACT_ENCLOSURE + half["M1_M3"],
-                 wordline_w + LANDING[1] / 2 + tech.M1_SPACE + column_half("M5_M6") + 0.005,
+                 wordline_w + LANDING[1] / 2 + tech.M1_SPACE + column_half("M5_M6") + tech.GRID,  # corner to corner
                  wordline_w + LANDING[1] / 2 + tech.M1_SPACE + stack_m1,
                  wordline_w + tech.VIA_SIZE + 2 * tech.VIA_ENDCAP + tech.MN_SPACE))
     top_p = y_p + max(half["M1_M3"], half["M5_M6"])
-    height = up(top_p + 0.30 + 0.03 + tech.PAD / 2)
+    height = up(top_p + tech.PSD_PGATE_ENCLOSURE + tech.PSD_TIE_SPACE + tech.PAD / 2)
 
     levels = dict(row_r=y_r, bridge=bridge, via_r=y_r + via_r, gate_r=gate_r, wordline_r=wordline_r,
                   row_a=y_a, track_q=track_q, track_qb=track_qb, wordline_w=wordline_w, row_p=y_p)
@@ -196,13 +198,14 @@ def build(cell, widths, pcells=True):
         draw.box(cell, tech.METAL2, 0, y - tech.MN_WIDTH / 2, layout.width, y + tech.MN_WIDTH / 2)
 
     # BITLINES AND THE VDDA CLIMB
-    lines = {"BL": (m5.column("left"), lv["row_p"], 0.0), "BLB": (m6.column("right"), lv["row_p"], 0.0),
-             "RBL": (m11.column("left"), lv["via_r"], 0.0), "VDDA": (m8.column("left"), lv["via_r"], None)}
-    for net, (column, y, bottom) in lines.items():
+    # a bitline runs the whole height; the VDDA climb starts at its via
+    lines = {"BL": (m5.column("left"), lv["row_p"], True), "BLB": (m6.column("right"), lv["row_p"], True),
+             "RBL": (m11.column("left"), lv["via_r"], True), "VDDA": (m8.column("left"), lv["via_r"], False)}
+    for net, (column, y, whole) in lines.items():
         x = column.center().x
         draw.stack_to_metal3(cell, x, y, *STACK_PAD)
         draw.box(cell, tech.METAL1, x - STACK_M1[0] / 2, y - STACK_M1[1] / 2, x + STACK_M1[0] / 2, y + STACK_M1[1] / 2)
-        low = y - tech.VIA_SIZE / 2 - tech.VIA_ENDCAP if bottom is None else bottom
+        low = 0.0 if whole else y - tech.VIA_SIZE / 2 - tech.VIA_ENDCAP
         draw.box(cell, tech.METAL3, x - tech.MN_WIDTH / 2, low, x + tech.MN_WIDTH / 2, layout.height)
     climb = m8.column("left").center().x
     draw.stack_to_metal3(cell, climb, layout.height, *STACK_PAD)
