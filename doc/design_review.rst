@@ -206,7 +206,9 @@ Both studies run on the schematic netlist of the first sizes, which
 ``make layouts`` writes to build/spice/cell11t.spice.
 
 Each run has its own folder under /tmp/blemra-studies, with the kit's
-.spiceinit and one ngspice thread. No waveforms are written.
+.spiceinit and one ngspice thread. No waveforms are written. The study
+drivers have no unit tests of their own and gate nothing in CI; their
+figures only inform the rows of signoff/pending.
 
 Read column under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
