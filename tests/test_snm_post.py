@@ -244,12 +244,12 @@ def test_one_lobe(tmp_path):
 
 def test_tt_27_against_brute_force():
     # curves written by benches/snm.sp on the schematic at tt_27 and kept at every 5 mV; on the full 1 mV
-    # curves signoff sim printed hold_snm_mv = 481.551
+    # curves signoff sim printed hold_snm_mv = 481.551, and the 5 mV curves give 481.484
     folder = CASES / "tt_27"
     q_a, qb_a = snm_post.read_curve(folder / "hold_force_q.dat", "v(xdut.q)", "v(xdut.qb)")
     qb_b, q_b = snm_post.read_curve(folder / "hold_force_qb.dat", "v(xdut.qb)", "v(xdut.q)")
     lobes = snm_post.largest_square((q_a, qb_a), (q_b, qb_b))
-    assert 1e3 * min(lobes) == pytest.approx(481.551, abs=0.2)
+    assert 1e3 * min(lobes) == pytest.approx(481.484, abs=0.001)
 
     # the two methods must agree within 2 mV in each lobe
     searched = brute_force_lobes((q_a, qb_a), (q_b, qb_b))
