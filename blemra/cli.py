@@ -1,8 +1,10 @@
 import argparse
+import contextlib
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from blemra import netlist, sizes, tech
@@ -21,15 +23,27 @@ def kit_klayout():
     return folder
 
 
+@contextlib.contextmanager
+def kit_environment():
+    """The environment of a klayout run that loads the kit's PCells, with a temporary folder of its own.
+
+    While it registers SG13_dev, the kit writes each preprocessed device module to a fixed name in the
+    temporary folder and imports it from there, so klayout runs that share the folder overwrite each other's
+    modules and lose the library. The folder is removed when the run ends.
+    """
+    with tempfile.TemporaryDirectory(prefix="blemra-klayout-") as private:
+        yield dict(os.environ, KLAYOUT_PATH=str(kit_klayout()), TMPDIR=private)
+
+
 def draw_cell(cell, sizes_path, out):
     """Run the layout generator under klayout, which alone registers the kit's PCell library."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise SystemExit("error: klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout()))
     command = [klayout, "-zz", "-r", str(ROOT / "blemra" / "layout_main.py"), "-rd", f"root={ROOT}",
                "-rd", f"cell={cell}", "-rd", f"sizes={Path(sizes_path).resolve()}", "-rd", f"out={Path(out).resolve()}"]
-    done = subprocess.run(command, env=environment, capture_output=True, text=True)
+    with kit_environment() as environment:
+        done = subprocess.run(command, env=environment, capture_output=True, text=True)
     if done.returncode != 0 or not Path(out).is_file():
         message = (done.stderr or done.stdout).strip() or f"klayout exited {done.returncode}"
         raise SystemExit(message if message.startswith("error:") else f"error: the layout generator failed:\n{message}")

@@ -1,5 +1,4 @@
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -9,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from blemra import tech
+from blemra.cli import kit_environment
 from blemra.prim import CrossPair, MosStack, Strap, TapRing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,8 +143,8 @@ def test_footprint_model_matches_the_kit_pcells(tmp_path):
     script = tmp_path / "probe.py"
     out = tmp_path / "found.json"
     script.write_text(PROBE.replace("WIDTHS", repr(widths)).replace("OUT", repr(str(out))))
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run([klayout, "-zz", "-r", str(script)], env=environment, check=True, timeout=120)
+    with kit_environment() as environment:
+        subprocess.run([klayout, "-zz", "-r", str(script)], env=environment, check=True, timeout=120)
     found = json.loads(out.read_text())
     for kind in ("nmos", "pmos"):
         for width in widths:
