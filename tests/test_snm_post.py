@@ -129,13 +129,13 @@ def brute_force_lobes(curve_a, curve_b, step=0.0001):
     return fit(curve_b, curve_a), fit(curve_a, curve_b)
 
 
-# LARGEST SQUARE
+# NOISE MARGINS
 
 def test_hand_calculation():
     # Q-low square from (0, 0.45) to (0.55, 1.0), Q-high square from (0.70, 0)
     # to (1.0, 0.30), see butterfly().
     curve_a, curve_b = butterfly(0.55, 0.30, supply=1.0)
-    low, high = snm_post.largest_square(curve_a, curve_b)
+    low, high = snm_post.noise_margins(curve_a, curve_b)
     assert low == pytest.approx(0.55, abs=1e-12)
     assert high == pytest.approx(0.30, abs=1e-12)
 
@@ -149,13 +149,13 @@ def test_hand_calculation_brute_force():
 
 def test_sampled_curves_keep_exact_lobes():
     curve_a, curve_b = butterfly(0.41, 0.37)
-    lobes = snm_post.largest_square(sample(curve_a, "q"), sample(curve_b, "qb"))
+    lobes = snm_post.noise_margins(sample(curve_a, "q"), sample(curve_b, "qb"))
     assert lobes == pytest.approx((0.41, 0.37), abs=1e-9)
 
 
 @pytest.mark.parametrize("low_lobe, high_lobe", [(0.30, 0.50), (0.50, 0.30)])
 def test_smaller_lobe_either_side(tmp_path, low_lobe, high_lobe):
-    assert snm_post.largest_square(*butterfly(low_lobe, high_lobe)) == pytest.approx(
+    assert snm_post.noise_margins(*butterfly(low_lobe, high_lobe)) == pytest.approx(
         (low_lobe, high_lobe), abs=1e-12)
     write_butterfly(tmp_path, "hold", low_lobe, high_lobe)
     write_butterfly(tmp_path, "read", low_lobe, high_lobe)
@@ -188,6 +188,72 @@ def test_figures_near_limits(tmp_path, hold, read, read_mv, ratio_pct):
     assert (figures["read_hold_ratio_pct"] >= ratio_limit) == (ratio_pct >= ratio_limit)
 
 
+# MISSING LOBES
+
+def one_lobe():
+    """Curve A on the anti-diagonal, and curve B on it too for Q above half the supply.
+
+    The Q-high lobe is empty, and the Q-low lobe is widest at B's knot
+    (0.12, 0.90), whose diagonal meets A after 0.09 V.
+    """
+    q_a = np.array([0, SUPPLY])
+    curve_a = (q_a, SUPPLY - q_a)
+    curve_b = (np.array([SUPPLY, SUPPLY / 2, 0.1 * SUPPLY, 0]),
+               np.array([0, SUPPLY / 2, 0.75 * SUPPLY, SUPPLY]))
+    return curve_a, curve_b
+
+
+def test_one_lobe():
+    curve_a, curve_b = one_lobe()
+    assert snm_post.noise_margins(curve_a, curve_b) == pytest.approx((0.09, 0), abs=1e-12)
+    assert snm_post.noise_margins(sample(curve_a, "q"), sample(curve_b, "qb")) == pytest.approx(
+        (0.09, 0), abs=1e-9)
+
+
+@pytest.mark.parametrize("faulty, hold_mv, read_mv", [("hold", 0, 400), ("read", 400, 0)])
+def test_one_lobe_figures(tmp_path, faulty, hold_mv, read_mv):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    curve_a, curve_b = one_lobe()
+    write_curve(tmp_path / f"{faulty}_force_q.dat", sample(curve_a, "q"))
+    write_curve(tmp_path / f"{faulty}_force_qb.dat", sample(curve_b, "qb"))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = {"hold_snm_mv": hold_mv, "read_snm_mv": read_mv, "read_hold_ratio_pct": 0}
+    assert figures == pytest.approx(expected, abs=0.001)
+
+
+@pytest.mark.parametrize("response", ["ground", "half supply", "forced node"])
+def test_not_an_inverter(tmp_path, response):
+    # ground is what ngspice writes when the forced net does not exist in the cell
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    q, _ = sample(butterfly(0.4, 0.4)[0], "q")
+    other = {"ground": np.zeros_like(q), "half supply": np.full_like(q, SUPPLY / 2), "forced node": q}
+    write_curve(tmp_path / "hold_force_q.dat", (q, other[response]))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = {"hold_snm_mv": 0, "read_snm_mv": 400, "read_hold_ratio_pct": 0}
+    assert figures == pytest.approx(expected, abs=0.001)
+
+
+# FOLDED CURVES
+
+def test_folded_curve(tmp_path):
+    # a 20 mV step up in QB near the metastable point leaves both corners, and both lobes, as they were
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    curve_a, curve_b = butterfly(0.4, 0.4)
+    q, qb = sample(curve_a, "q")
+    qb = np.where((q > 0.60) & (q < 0.70), qb + 0.02, qb)
+    assert snm_post.noise_margins((q, qb), sample(curve_b, "qb")) == pytest.approx((0.4, 0.4), abs=1e-9)
+    write_curve(tmp_path / "read_force_q.dat", (q, qb))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"hold_snm_mv": 400, "read_snm_mv": 400, "read_hold_ratio_pct": 100},
+                                    abs=0.001)
+
+
 # BAD INPUT
 
 def test_missing_input(tmp_path):
@@ -209,37 +275,6 @@ def test_garbled_input(case):
     assert_fails(CASES / case, "hold_force_q.dat:13:")
 
 
-def test_flat_response(tmp_path):
-    # what ngspice writes when the forced net does not exist in the cell
-    write_butterfly(tmp_path, "hold", 0.4, 0.4)
-    write_butterfly(tmp_path, "read", 0.4, 0.4)
-    q, _ = sample(butterfly(0.4, 0.4)[0], "q")
-    write_curve(tmp_path / "hold_force_q.dat", (q, np.zeros_like(q)))
-    assert_fails(tmp_path, "not an inverter's")
-
-
-def test_folded_curve(tmp_path):
-    write_butterfly(tmp_path, "hold", 0.4, 0.4)
-    write_butterfly(tmp_path, "read", 0.4, 0.4)
-    q, qb = sample(butterfly(0.4, 0.4)[0], "q")
-    qb = np.where((q > 0.60) & (q < 0.70), qb + 0.02, qb)
-    write_curve(tmp_path / "read_force_q.dat", (q, qb))
-    assert_fails(tmp_path, "too far from monotone")
-
-
-def test_one_lobe(tmp_path):
-    # Mirrored B runs on the anti-diagonal, which is curve A, for Q above
-    # half the supply, so the Q-high lobe is empty.
-    write_butterfly(tmp_path, "read", 0.4, 0.4)
-    q_a = np.array([0, SUPPLY])
-    curve_a = (q_a, SUPPLY - q_a)
-    curve_b = (np.array([SUPPLY, SUPPLY / 2, 0.1 * SUPPLY, 0]),
-               np.array([0, SUPPLY / 2, 0.75 * SUPPLY, SUPPLY]))
-    write_curve(tmp_path / "hold_force_q.dat", sample(curve_a, "q"))
-    write_curve(tmp_path / "hold_force_qb.dat", sample(curve_b, "qb"))
-    assert_fails(tmp_path, "not bistable")
-
-
 # SIMULATED CURVES
 
 def test_tt_27_against_brute_force():
@@ -248,7 +283,7 @@ def test_tt_27_against_brute_force():
     folder = CASES / "tt_27"
     q_a, qb_a = snm_post.read_curve(folder / "hold_force_q.dat", "v(xdut.q)", "v(xdut.qb)")
     qb_b, q_b = snm_post.read_curve(folder / "hold_force_qb.dat", "v(xdut.qb)", "v(xdut.q)")
-    lobes = snm_post.largest_square((q_a, qb_a), (q_b, qb_b))
+    lobes = snm_post.noise_margins((q_a, qb_a), (q_b, qb_b))
     assert 1e3 * min(lobes) == pytest.approx(481.484, abs=0.001)
 
     # the two methods must agree within 2 mV in each lobe
