@@ -88,6 +88,12 @@ def assert_fails(folder, message):
     assert message in result.stderr
 
 
+def mirror(curve):
+    """The same curve for the mirrored cell, with Q and QB exchanged."""
+    q, qb = curve
+    return qb, q
+
+
 def brute_force_lobes(curve_a, curve_b, step=0.0001):
     """Largest squares by a search over corners in the (Q, QB) plane.
 
@@ -165,6 +171,21 @@ def test_smaller_lobe_either_side(tmp_path, low_lobe, high_lobe):
     assert figures["read_snm_mv"] == pytest.approx(300, abs=0.001)
 
 
+def test_mirrored_cell(tmp_path):
+    # Q and QB exchanged: the Q-swept file holds curve B and the lobes swap sides
+    curve_a, curve_b = butterfly(0.45, 0.35)
+    curve_a, curve_b = sample(curve_a, "q"), sample(curve_b, "qb")
+    lobes = snm_post.noise_margins(curve_a, curve_b)
+    mirrored = snm_post.noise_margins(mirror(curve_b), mirror(curve_a))
+    assert mirrored == pytest.approx(lobes[::-1], abs=1e-12)
+    for mode in ("hold", "read"):
+        write_curve(tmp_path / f"{mode}_force_q.dat", mirror(curve_b))
+        write_curve(tmp_path / f"{mode}_force_qb.dat", mirror(curve_a))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_snm_mv"] == pytest.approx(350, abs=0.001)
+
+
 # LIMITS
 
 @pytest.mark.parametrize("hold, read, read_mv, ratio_pct", [
@@ -208,6 +229,8 @@ def test_one_lobe():
     assert snm_post.noise_margins(curve_a, curve_b) == pytest.approx((0.09, 0), abs=1e-12)
     assert snm_post.noise_margins(sample(curve_a, "q"), sample(curve_b, "qb")) == pytest.approx(
         (0.09, 0), abs=1e-9)
+    mirrored = snm_post.noise_margins(mirror(curve_b), mirror(curve_a))
+    assert mirrored == pytest.approx((0, 0.09), abs=1e-12)
 
 
 @pytest.mark.parametrize("faulty, hold_mv, read_mv", [("hold", 0, 400), ("read", 400, 0)])
@@ -221,6 +244,25 @@ def test_one_lobe_figures(tmp_path, faulty, hold_mv, read_mv):
     assert result.returncode == 0, result.stderr
     expected = {"hold_snm_mv": hold_mv, "read_snm_mv": read_mv, "read_hold_ratio_pct": 0}
     assert figures == pytest.approx(expected, abs=0.001)
+
+
+@pytest.mark.parametrize("lobe, snm_mv", [
+    (snm_post.MIN_LOBE_V + 0.001, 2.0),
+    (snm_post.MIN_LOBE_V - 0.0001, 0.0),
+])
+def test_smallest_lobe(tmp_path, lobe, snm_mv):
+    for low_lobe, high_lobe in ((0.4, lobe), (lobe, 0.4)):
+        curve_a, curve_b = butterfly(low_lobe, high_lobe)
+        margins = snm_post.noise_margins(sample(curve_a, "q"), sample(curve_b, "qb"))
+        assert min(margins) == pytest.approx(snm_mv / 1e3, abs=1e-9)
+
+    write_butterfly(tmp_path, "hold", 0.4, lobe)
+    write_butterfly(tmp_path, "read", lobe, 0.4)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_snm_mv"] == pytest.approx(snm_mv, abs=0.001)
+    assert figures["read_snm_mv"] == pytest.approx(snm_mv, abs=0.001)
+    assert figures["read_hold_ratio_pct"] == pytest.approx(100 if snm_mv else 0, abs=0.001)
 
 
 @pytest.mark.parametrize("response", ["ground", "half supply", "forced node"])
