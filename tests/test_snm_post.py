@@ -94,6 +94,72 @@ def mirror(curve):
     return qb, q
 
 
+def spiked_butterfly():
+    """Butterfly(0.5, 0.4) with curve A folded back by a spike in the Q-high lobe.
+
+    Curve A falls from (0.5, 1.2) to its foot at (0.65, 0), rises to
+    (0.70, 0.30) and falls again to (0.75, 0). Curve B runs from (1.2, 0.4)
+    to (0, 0.7), so its line is qb = 0.4 + (1.2 - q) / 4. Moved by (v, v),
+    the foot meets that line at v = 0.43, and a state on the rising edge of
+    the spike holds until then, although the square from the foot cuts
+    through the spike. The Q-low lobe keeps its corners and is 0.5.
+    """
+    curve_a = (np.array([0, 0.5, 0.65, 0.70, 0.75, SUPPLY]),
+               np.array([SUPPLY, SUPPLY, 0, 0.30, 0, 0]))
+    curve_b = butterfly(0.5, 0.4)[1]
+    return curve_a, curve_b
+
+
+def plane_margins(curve_a, curve_b, far=10.0):
+    """Noise margins of short polylines by brute force in the (Q, QB) plane.
+
+    Curve A is moved by (v, v) and every pair of segments, the end rays
+    included, is intersected directly. A crossing is stable where the cross
+    product of the two segment directions is positive (f'g' below 1). The
+    count can change only where a knot meets a segment of the other curve, so
+    it is taken between every pair of neighbouring noises of that kind.
+    """
+    diagonal = np.array([1.0, 1.0])
+
+    def cross(first, second):
+        return first[..., 0] * second[..., 1] - first[..., 1] * second[..., 0]
+
+    def slide(knots, starts, steps):
+        # noises at which a knot moved by (v, v) lies on a segment
+        gap = starts[None] - knots[:, None]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            noise = cross(gap, steps[None]) / cross(diagonal, steps[None])
+            share = cross(gap, diagonal) / cross(diagonal, steps[None])
+        return noise[(share >= 0) & (share <= 1)]
+
+    q_a, qb_a = (np.asarray(values, dtype=float) for values in curve_a)
+    q_b, qb_b = (np.asarray(values, dtype=float) for values in curve_b)
+    knots_a = np.column_stack([np.r_[q_a[0] - far, q_a, q_a[-1] + far], np.r_[qb_a[0], qb_a, qb_a[-1]]])
+    knots_b = np.column_stack([np.r_[q_b[0], q_b, q_b[-1]], np.r_[qb_b[0] - far, qb_b, qb_b[-1] + far]])
+    steps_a = np.diff(knots_a, axis=0)
+    steps_b = np.diff(knots_b, axis=0)
+    noises = np.concatenate([slide(knots_a, knots_b[:-1], steps_b),
+                             -slide(knots_b, knots_a[:-1], steps_a)])
+
+    def stable(noise):
+        gap = knots_b[None, :-1] - knots_a[:-1, None] - noise * diagonal
+        turn = cross(steps_a[:, None], steps_b[None])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            share_a = cross(gap, steps_b[None]) / turn
+            share_b = cross(gap, steps_a[:, None]) / turn
+        crossing = (turn != 0) & (share_a > 0) & (share_a < 1) & (share_b > 0) & (share_b < 1)
+        return int(np.count_nonzero(crossing & (turn > 0)))
+
+    margins = []
+    for direction in (-1, 1):
+        edges = np.unique(np.r_[0.0, direction * noises[np.isfinite(noises)]])
+        edges = edges[edges >= 0]
+        edges = edges[np.diff(edges, prepend=-1.0) > 1e-12]
+        trials = np.r_[(edges[:-1] + edges[1:]) / 2, edges[-1] + 1]
+        margins.append(next(edge for edge, noise in zip(edges, trials) if stable(direction * noise) < 2))
+    return tuple(margins)
+
+
 def brute_force_lobes(curve_a, curve_b, step=0.0001):
     """Largest squares by a search over corners in the (Q, QB) plane.
 
@@ -151,6 +217,7 @@ def test_hand_calculation_brute_force():
     low, high = brute_force_lobes(sample(curve_a, "q"), sample(curve_b, "qb"))
     assert low == pytest.approx(0.55, abs=0.001)
     assert high == pytest.approx(0.30, abs=0.001)
+    assert plane_margins(curve_a, curve_b) == pytest.approx((0.55, 0.30), abs=1e-12)
 
 
 def test_sampled_curves_keep_exact_lobes():
@@ -294,6 +361,42 @@ def test_folded_curve(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx({"hold_snm_mv": 400, "read_snm_mv": 400, "read_hold_ratio_pct": 100},
                                     abs=0.001)
+
+
+def test_spiked_curve(tmp_path):
+    curve_a, curve_b = spiked_butterfly()
+    assert snm_post.noise_margins(curve_a, curve_b) == pytest.approx((0.5, 0.43), abs=1e-12)
+    assert plane_margins(curve_a, curve_b) == pytest.approx((0.5, 0.43), abs=1e-12)
+    mirrored = snm_post.noise_margins(mirror(curve_b), mirror(curve_a))
+    assert mirrored == pytest.approx((0.43, 0.5), abs=1e-12)
+
+    sampled = sample(curve_a, "q"), sample(curve_b, "qb")
+    assert snm_post.noise_margins(*sampled) == pytest.approx((0.5, 0.43), abs=1e-9)
+    assert brute_force_lobes(*sampled) == pytest.approx((0.5, 0.43), abs=0.001)
+    for mode in ("hold", "read"):
+        write_curve(tmp_path / f"{mode}_force_q.dat", sampled[0])
+        write_curve(tmp_path / f"{mode}_force_qb.dat", sampled[1])
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_snm_mv"] == pytest.approx(430, abs=0.001)
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_random_folds_against_plane(seed):
+    # short inverter-like curves with random folds, and curves of random points
+    rng = np.random.default_rng(seed)
+    q_a = np.r_[0, np.sort(rng.uniform(0, SUPPLY, 10)), SUPPLY]
+    qb_b = np.r_[0, np.sort(rng.uniform(0, SUPPLY, 10)), SUPPLY]
+    if seed % 2:
+        qb_a = rng.uniform(0, SUPPLY, 12)
+        q_b = rng.uniform(0, SUPPLY, 12)
+    else:
+        qb_a = np.clip(SUPPLY - q_a + rng.normal(0, 0.2, 12), 0, SUPPLY)
+        q_b = np.clip(SUPPLY - qb_b + rng.normal(0, 0.2, 12), 0, SUPPLY)
+    margins = snm_post.noise_margins((q_a, qb_a), (q_b, qb_b))
+    searched = plane_margins((q_a, qb_a), (q_b, qb_b))
+    expected = tuple(margin if margin >= snm_post.MIN_LOBE_V else 0 for margin in searched)
+    assert margins == pytest.approx(expected, abs=1e-9)
 
 
 # BAD INPUT
