@@ -346,6 +346,19 @@ def test_not_an_inverter(tmp_path, response):
     assert figures == pytest.approx(expected, abs=0.001)
 
 
+def test_planted_leak():
+    # curves written by benches/snm.sp on the schematic at tt_27 with 15 kohm from Q to VSS, kept at
+    # every 5 mV; Q rises to 0.61 V at most, so only the Q-low state is left
+    folder = CASES / "q_leak_15k"
+    for mode in ("hold", "read"):
+        q_a, qb_a = snm_post.read_curve(folder / f"{mode}_force_q.dat", "v(xdut.q)", "v(xdut.qb)")
+        qb_b, q_b = snm_post.read_curve(folder / f"{mode}_force_qb.dat", "v(xdut.qb)", "v(xdut.q)")
+        assert snm_post.noise_margins((q_a, qb_a), (q_b, qb_b)) == (0, 0)
+    result, figures = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"hold_snm_mv": 0, "read_snm_mv": 0, "read_hold_ratio_pct": 0}
+
+
 # FOLDED CURVES
 
 def test_folded_curve(tmp_path):
