@@ -433,6 +433,38 @@ def test_garbled_input(case):
     assert_fails(CASES / case, "hold_force_q.dat:13:")
 
 
+def test_missing_column(tmp_path):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    path = tmp_path / "hold_force_qb.dat"
+    path.write_text(path.read_text().replace("v(xdut.qb)", "v(xdut.qbar)", 1))
+    assert_fails(tmp_path, "hold_force_qb.dat: no column v(xdut.qb)")
+
+
+def test_cut_short(tmp_path):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    path = tmp_path / "read_force_q.dat"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:snm_post.MIN_POINTS]))
+    assert_fails(tmp_path, f"read_force_q.dat: {snm_post.MIN_POINTS - 1} points")
+
+
+@pytest.mark.parametrize("stop, message", [
+    (0.9 * SUPPLY, "not 0 to 1.2000 V"),
+    (None, "does not rise at every step"),
+])
+def test_bad_sweep(tmp_path, stop, message):
+    write_butterfly(tmp_path, "hold", 0.4, 0.4)
+    write_butterfly(tmp_path, "read", 0.4, 0.4)
+    q, qb = sample(butterfly(0.4, 0.4)[0], "q")
+    if stop is None:
+        q[600] = q[599]
+    else:
+        q, qb = q[q <= stop], qb[q <= stop]
+    write_curve(tmp_path / "hold_force_q.dat", (q, qb))
+    assert_fails(tmp_path, message)
+
+
 # SIMULATED CURVES
 
 def test_tt_27_against_brute_force():
