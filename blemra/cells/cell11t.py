@@ -76,7 +76,10 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
     top_p = y_p + max(half["M1_M3"], half["M5_M6"])
     height = up(top_p + tech.PSD_PGATE_ENCLOSURE + tech.PSD_TIE_SPACE + tech.PAD / 2)
 
-    levels = dict(row_r=y_r, bridge=bridge, via_r=y_r + via_r, gate_r=gate_r, wordline_r=wordline_r,
+    # The stub from an N column down to its wider Via1 landing runs up to the row line, where a bridge to a
+    # shorter neighbour is centred, so the two merge. A stub that stopped at the column's foot left a notch
+    # under M1.b below such a bridge.
+    levels = dict(row_r=y_r, bridge=bridge, n_stub=y_r, via_r=y_r + via_r, gate_r=gate_r, wordline_r=wordline_r,
                   row_a=y_a, track_q=track_q, track_qb=track_qb, wordline_w=wordline_w, row_p=y_p)
     levels = {name: round(value, 3) for name, value in levels.items()}
 
@@ -94,12 +97,12 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
         "M8": -(tech.M1_WIDTH / 2 + tech.M1_SPACE + STACK_M1[0] / 2) - length["M8"] + tech.PAD / 2,
         "M11": tech.M1_WIDTH / 2 + tech.M1_SPACE + STACK_M1[0] / 2 - tech.PAD / 2,
     }
-    ends = [starts["M6"] + length["M5_M6"], starts["M10"] + length["M10"],
-            MosStack("nmos", [("M11", widths["M11"], "RBL", "RWL", "N"), ("M9", widths["M9"], "N", "G9", "VSS")],
-                     x=starts["M11"]).right]
+    read = MosStack("nmos", [("M11", widths["M11"], "RBL", "RWL", "N"), ("M9", widths["M9"], "N", "G9", "VSS")],
+                    x=starts["M11"], y=levels["row_r"])
+    ends = [starts["M6"] + length["M5_M6"], starts["M10"] + length["M10"], read.right]
     centre = up(EDGE - min(starts.values()))
     width = up(centre + max(ends) + EDGE)
-    return Plan(width, height, centre, {"start": starts}, levels)
+    return Plan(width, height, centre, {"start": starts, "read": read}, levels)
 
 
 def build(cell, widths, pcells=True):
@@ -154,7 +157,7 @@ def build(cell, widths, pcells=True):
     for column in ends:
         middle = column.center().x
         reach = tech.VIA_SIZE / 2 + tech.M1_VIA_ENCLOSURE
-        draw.box(cell, tech.METAL1, middle - reach, lv["bridge"], middle + reach, column.bottom + 0.005)
+        draw.box(cell, tech.METAL1, middle - reach, lv["bridge"], middle + reach, lv["n_stub"])
         draw.via1(cell, middle, lv["bridge"])
     draw.box(cell, tech.METAL2, ends[0].center().x - tech.MN_WIDTH / 2, lv["bridge"] - tech.MN_WIDTH / 2,
              ends[1].center().x + tech.MN_WIDTH / 2, lv["bridge"] + tech.MN_WIDTH / 2)

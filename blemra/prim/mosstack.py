@@ -118,9 +118,15 @@ class MosStack:
                                        "run under klayout -zz -r with KLAYOUT_PATH set to the kit's klayout folder")
                 cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(db.DVector(device.x, device.y))))
         for before, after in self.bridges:
-            left, right = before.column("right"), after.column("left")
-            y0, y1 = max(left.bottom, right.bottom), min(left.top, right.top)
-            middle = (y0 + y1) / 2
-            half = max(tech.M1_WIDTH, y1 - y0) / 2
-            draw.box(cell, tech.METAL1, left.left, middle - half, right.right, middle + half)
+            bridge = self.bridge_box(before, after)
+            draw.box(cell, tech.METAL1, bridge.left, bridge.bottom, bridge.right, bridge.top)
         return self
+
+    @staticmethod
+    def bridge_box(before, after):
+        """The Metal1 joining two set-apart devices, as high as the shorter of the two columns it meets."""
+        left, right = before.column("right"), after.column("left")
+        y0, y1 = max(left.bottom, right.bottom), min(left.top, right.top)
+        middle = (y0 + y1) / 2
+        half = max(tech.M1_WIDTH, y1 - y0) / 2
+        return db.DBox(left.left, middle - half, right.right, middle + half)
