@@ -4,7 +4,7 @@ from pathlib import Path
 
 GRID_UM = 0.01
 MIN_WIDTH_UM = 0.15
-MAX_WIDTH_UM = 5.0
+MAX_WIDTH_UM = 2.0  # the sizing range, which the cell generator must draw clean
 LENGTH_UM = 0.13
 
 WIDTHS = {
@@ -51,7 +51,8 @@ def check(data, cell, where="sizes"):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise SizesError(f"{where}: width {name} is {value!r}, not a number of um")
         if not MIN_WIDTH_UM - 1e-9 <= value <= MAX_WIDTH_UM + 1e-9:
-            raise SizesError(f"{where}: width {name} = {value} um lies outside {MIN_WIDTH_UM} to {MAX_WIDTH_UM} um")
+            raise SizesError(f"{where}: width {name} = {value} um lies outside the sizing range "
+                             f"{MIN_WIDTH_UM} to {MAX_WIDTH_UM} um")
         if not on_grid(value):
             raise SizesError(f"{where}: width {name} = {value} um is not a multiple of {GRID_UM * 1000:.0f} nm "
                              "(the kit's PCell drops contacts on other widths under 0.3 um)")

@@ -34,15 +34,29 @@ def test_garbled_file(tmp_path):
         sizes.load(write(tmp_path, '{"cell": "cell11t", "width_um": {'), "cell11t")
 
 
-@pytest.mark.parametrize("width, fails", [(0.155, True), (0.151, True), (0.16, False), (0.15, False), (0.14, True), (5.01, True)])
-def test_grid_and_range(tmp_path, good, width, fails):
+@pytest.mark.parametrize("width, fails", [(0.155, True), (0.151, True), (0.16, False), (1.995, True)])
+def test_grid(tmp_path, good, width, fails):
     good["width_um"]["M9"] = width
     path = write(tmp_path, good)
     if fails:
-        with pytest.raises(sizes.SizesError, match="M9"):
+        with pytest.raises(sizes.SizesError, match="M9 = .* not a multiple of 10 nm"):
             sizes.load(path, "cell11t")
     else:
         assert sizes.load(path, "cell11t")["width_um"]["M9"] == width
+
+
+@pytest.mark.parametrize("width", [0.15, 2.0])
+def test_range_limits_load(tmp_path, good, width):
+    for name in good["width_um"]:
+        good["width_um"][name] = width
+    assert set(sizes.load(write(tmp_path, good), "cell11t")["width_um"].values()) == {width}
+
+
+@pytest.mark.parametrize("width", [0.14, 2.01])
+def test_just_past_the_range_is_refused(tmp_path, good, width):
+    good["width_um"]["M11"] = width
+    with pytest.raises(sizes.SizesError, match=rf"M11 = {width} um lies outside the sizing range 0.15 to 2.0 um"):
+        sizes.load(write(tmp_path, good), "cell11t")
 
 
 @pytest.mark.parametrize("change, message", [
