@@ -77,7 +77,9 @@ LATCHUP_TIE_DISTANCE = 20.0  # LU.b, from N+ Activ in PWell to a substrate tie
 # PCELL FOOTPRINT
 # SG13_dev's nmos and pmos with ng = 1, as drawn at the origin: source and drain pads of CNT_SIZE plus
 # Cnt.c on each side, a gate at Cnt.f from the contacts, and under 0.3 um a dog-bone whose narrow channel
-# is centred on the pads with Cnt.c + Gat.d from contact to gate.
+# is centred on the pads with Cnt.c + Gat.d from contact to gate. The Metal1 over a contact column is as high
+# as the channel but at least the contact with its M1.c1 endcaps (0.26 um), so a dog-bone of 0.27 to 0.29 um
+# has a taller column than the narrower ones.
 PAD = CNT_SIZE + 2 * CNT_ACT_ENCLOSURE  # 0.30
 
 
@@ -89,6 +91,7 @@ def footprint(width, gate_length=0.13):
     length = round(2 * gate_left + gate_length, 3)
     height = PAD if narrow else width
     middle = height / 2
+    metal = max(width, CNT_SIZE + 2 * M1_CNT_ENDCAP)
     return {
         "narrow": narrow,
         "length": length,
@@ -99,4 +102,5 @@ def footprint(width, gate_length=0.13):
         "columns": ((CNT_ACT_ENCLOSURE, CNT_ACT_ENCLOSURE + CNT_SIZE),
                     (round(length - CNT_ACT_ENCLOSURE - CNT_SIZE, 3), round(length - CNT_ACT_ENCLOSURE, 3))),
         "pads": ((0.0, PAD), (round(length - PAD, 3), length)),
+        "metal": (round(middle - metal / 2, 3), round(middle + metal / 2, 3)),  # Metal1 of a column, low to high
     }

@@ -14,11 +14,14 @@ SETS = {
     "unequal read pair": {**FIRST, "M2_M4": 0.30, "M5_M6": 0.20, "M7": 0.30, "M10": 0.30, "M8": 0.15, "M9": 0.70, "M11": 0.40},
     "wide": {**FIRST, "M1_M3": 0.20, "M2_M4": 0.80, "M5_M6": 0.60, "M9": 1.00, "M11": 0.90},
     **M1B,
+    "dogbone_column": sizes.load(CASES / "layout" / "dogbone_column.json", "cell11t")["width_um"],
     "all smallest": dict.fromkeys(FIRST, sizes.MIN_WIDTH_UM),
     "all largest": dict.fromkeys(FIRST, sizes.MAX_WIDTH_UM),
     "narrow M9, widest M11": {**FIRST, "M9": sizes.MIN_WIDTH_UM, "M11": sizes.MAX_WIDTH_UM},
     "widest M9, narrow M11": {**FIRST, "M9": sizes.MAX_WIDTH_UM, "M11": sizes.MIN_WIDTH_UM},
     "wide M9 under a wider M11": {**FIRST, "M9": 0.40, "M11": 0.80},
+    "tall dog-bones": {"M1_M3": 0.29, "M2_M4": 0.27, "M5_M6": 0.29, "M7": 0.27, "M10": 0.28, "M8": 0.29, "M9": 0.27,
+                       "M11": 0.29},
 }
 
 
@@ -102,3 +105,12 @@ def test_n_stubs_keep_their_metal1_clearance(name):
     m11 = read["M11"]
     rbl = m11.column("left").center().x + cell11t.STACK_M1[0] / 2
     assert stub(m11.column("right").center().x)[0] - rbl >= tech.M1_SPACE - 1e-9
+
+
+@pytest.mark.parametrize("name", SETS)
+def test_pull_up_columns_clear_the_qb_track(name):
+    widths = SETS[name]
+    plan = cell11t.plan(widths)
+    low, high = tech.footprint(widths["M1_M3"])["metal"]
+    column_bottom = plan.levels["row_p"] - (high - low) / 2
+    assert column_bottom - (plan.levels["track_qb"] + tech.M1_WIDTH / 2) >= tech.M1_SPACE - 1e-9

@@ -131,7 +131,7 @@ for kind in ("nmos", "pmos"):
         def boxes(number):
             return [[b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu]
                     for b in (p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(number, 0))).merged().each())]
-        found[f"{kind} {width:g}"] = {"activ": boxes(1), "poly": boxes(5), "cont": boxes(6)}
+        found[f"{kind} {width:g}"] = {"activ": boxes(1), "poly": boxes(5), "cont": boxes(6), "metal1": boxes(8)}
 open(OUT, "w").write(json.dumps(found))
 """
 
@@ -139,7 +139,7 @@ open(OUT, "w").write(json.dumps(found))
 def test_footprint_model_matches_the_kit_pcells(tmp_path):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH, so the PCell footprint can't be compared"
-    widths = [0.15, 0.2, 0.29, 0.3, 0.4, 0.5, 0.63, 1.0]
+    widths = [0.15, 0.2, 0.26, 0.27, 0.29, 0.3, 0.4, 0.5, 0.63, 1.0, 1.5, 1.97, 2.0]
     script = tmp_path / "probe.py"
     out = tmp_path / "found.json"
     script.write_text(PROBE.replace("WIDTHS", repr(widths)).replace("OUT", repr(str(out))))
@@ -156,3 +156,8 @@ def test_footprint_model_matches_the_kit_pcells(tmp_path):
             assert poly == pytest.approx([shape["gate"][0], shape["poly"][0], shape["gate"][1], shape["poly"][1]], abs=1e-6)
             lefts = sorted({round(box[0], 3) for box in pcell["cont"]})
             assert lefts == pytest.approx([shape["columns"][0][0], shape["columns"][1][0]], abs=1e-6)
+            (device,) = MosStack(kind, [("M", width, "a", "g", "b")], y=shape["height"] / 2).devices
+            expected = [value for side in ("left", "right") for box in [device.column(side)]
+                        for value in (box.left, box.bottom, box.right, box.top)]
+            drawn = [value for box in sorted(pcell["metal1"]) for value in box]
+            assert drawn == pytest.approx(expected, abs=1e-6), (kind, width)

@@ -56,7 +56,8 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
 
     # ROW A: the latch's nmos pair with M7 and M10
     def column_half(name):
-        return 0.13 if shape[name]["narrow"] else widths[name] / 2
+        low, high = shape[name]["metal"]
+        return (high - low) / 2
 
     landing_top = wordline_r + LANDING[1] / 2
     y_a = up(max(*(landing_top + tech.M1_SPACE + column_half(name) for name in ("M7", "M10", "M2_M4")),

@@ -37,11 +37,7 @@ class Device:
     def column(self, side):
         """The Metal1 strip over the left or right source and drain contacts, as the PCell draws it."""
         x0, x1 = self.shape["columns"][0 if side == "left" else 1]
-        pad = self.shape["height"]
-        if self.shape["narrow"]:
-            y0, y1 = 0.02, pad - 0.02
-        else:
-            y0, y1 = 0.0, pad
+        y0, y1 = self.shape["metal"]
         return db.DBox(self.x + x0, self.y + y0, self.x + x1, self.y + y1)
 
     def activ(self):
