@@ -29,11 +29,17 @@ The latch is one CrossPair. Each of its gates runs as one poly line from the nmo
 
 Devices that meet on a net share their source or drain pad only when their widths are equal. Where the widths differ, the step in the shared diffusion falls 0.04 um from a gate: a probe with the pads of a 0.4 um and a 0.5 um PCell forced to overlap gave two Gat.d errors in the kit's deck. MosStack therefore sets such devices apart and bridges them on Metal1.
 
+The bridge is only as high as the shorter of the two contact columns it joins, and it is centred on the row. The Via1 landings of the N bridge are 0.21 um wide on 0.16 um columns, so the Metal1 stub from each landing runs up to the row's centre line and merges with a bridge from M11 to a shorter M9. When the stub stopped at the column's foot, its ledge sat 0.13 um under the bridge of a narrow M9 and failed M1.b.
+
+The generator takes the PCell outlines from a footprint model in blemra/tech.py, which tests/test_prim.py compares with the kit's PCells from 0.15 to 2.0 um. Note that the Metal1 of a contact column is as high as the channel but never under 0.26 um, so dog-bones of 0.27 to 0.29 um have taller columns than the narrower ones.
+
 ## Size
 
 At the hand-set first sizes (tests/cases/sizes_cell11t.json) the pitch is 4.51 um by 4.265 um, or 19.2 um2. The bounding box, which signoff reports as cell11t.area_um2, also holds the half of each rail and tap that lies outside the pitch, the n-well around the tie, and the pSD around the substrate tie: 22.1 um2 in `signoff run signoff/sram11t.toml`. That misses the 20 um2 stretch row, which is listed in signoff/pending.
 
-The generator places every row and routing level from the eight widths, so a new sizes file moves the rows rather than breaking the layout. `benches/studies/layout_sizes.sh` draws the cell for eight seeded random width sets between 0.15 and 1.0 um and runs signoff's drc and lvs on each; all eight pass.
+The generator places every row and routing level from the eight widths, so a new sizes file moves the rows rather than breaking the layout. The sizes loader refuses a width outside the sizing range of 0.15 to 2.0 um, and the generator must draw a clean cell for every set inside it.
+
+`JOBS=4 benches/studies/layout_sizes.sh` draws the cell for ten random width sets over the whole range (seed 23) and for the four cases in tests/cases/layout, and runs `signoff run signoff/sram11t.toml --only drc,lvs` on each. All fourteen pass both checks. The cases are the three sets that failed M1.b in row R and a pull-up of 0.28 um that failed M1.b in row P, each before its fix.
 
 ## Figures
 
