@@ -27,7 +27,7 @@ test: unit signoff
 unit: all
 	$(PY) -m pytest -q
 
-signoff: layouts
+signoff: $(VENV)/installed layouts
 	signoff run signoff/sram11t.toml
 
 clean:

@@ -11,8 +11,9 @@ that precedes a read.
 
 This first landing holds the cell11t schematic and layout, the snm bench and
 signoff/sram11t.toml with two planted faults: Q shorted to N in the layout
-(entries lvs, spec:read_snm and spec:read_snm_ratio) and a contact closer to
-poly than Cnt.f (drc). Every other part is listed in signoff/pending under
+(entries lvs, spec:read_snm and spec:read_snm_ratio) and gates grown until
+their source and drain contacts stand closer to poly than Cnt.f (the drc
+item cell11t/Cnt.f). Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
 ``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
 project's own items.

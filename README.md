@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root:
     make        # creates .venv and builds every layout and netlist from source
     make test   # unit tests, then signoff run signoff/sram11t.toml
 
-The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout and pytest) are installed into `.venv` by `make`.
+The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout, numpy and pytest) are installed into `.venv` by `make`, and the benches' post scripts run with `.venv/bin/python`, so nothing is installed outside the project.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, with its reason.
 
@@ -19,7 +19,25 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `python3 -m blemra cell cell11t --sizes tests/cases/sizes_cell11t.json -o build/cell11t.gds` | the cell's GDS, and its schematic netlist in `build/spice/cell11t.spice` |
 
-The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. A missing or garbled sizes file, or a width off the 10 nm grid, stops the command with an error and writes nothing.
+The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, or a width off the 10 nm grid, stops the command with an error and writes nothing.
+
+## Commands of the flow
+
+The flow of the design names the commands below. Those not built yet are rows of `signoff/pending`.
+
+| command | delivered today by | pending row |
+|---|---|---|
+| `blemra size cell11t --corners ... --temps ... --trials 60 --seed 7`, `make size` | not built; the sizes file holds the hand-set first sizes | `blemra:sizing` |
+| `blemra cell cell11t --sizes FILE -o build/cell11t.gds` | `python3 -m blemra cell ...`, as above | |
+| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | not built | `blemra:tile` |
+| `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t today) | `blemra:tile` for arr8x8 |
+| `blemra check lvs GDS` | `signoff run signoff/sram11t.toml --only lvs` | `blemra:tile` for arr8x8 |
+| `blemra check pex GDS` | `signoff run signoff/sram11t.toml --only pex`, or `signoff extract signoff/sram11t.toml cell11t` for the netlist alone | `blemra:tile` for arr8x8 |
+| `blemra bench NAME --corner ss --temp 125 [--extracted]` | `signoff sim signoff/sram11t.toml NAME --corner ss_125 [--schematic]`, which runs on the extracted cell unless `--schematic` is given; only the snm bench exists | `blemra:bench-command` |
+| `blemra views arr8x8` | not built | `blemra:views` |
+| `make mc` | not built | `blemra:mc` |
+
+The project does not wrap signoff, so the three `blemra check` commands stay mapped to `signoff run` and are not built as commands of their own.
 
 ## Folders
 
