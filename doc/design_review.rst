@@ -200,6 +200,100 @@ The second review of the plan raised three further cases.
        still 35 times under the 1 nA row. The leak bench waits in
        ``sram11t:spec:hold_leakage``.
 
+Review of the first landing
+---------------------------
+
+The review of the first landing ran it on a clean clone and probed the
+landed schematic at the first sizes. R1, R2 and R5 are repaired here. R3 and
+R4 belong to the read bench of the tile and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 23
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - ``make test`` on a clean clone with an empty HOME ended in SIGNOFF
+       FAIL, because a fault copy's build lost the SG13_dev library. While it
+       registers, the kit writes each preprocessed device module to a fixed
+       name in the temporary folder, and klayout runs started together
+       overwrite each other's modules.
+     - Every klayout run that loads the kit's PCells gets a temporary folder
+       of its own (``kit_environment`` in blemra/cli.py sets TMPDIR and
+       removes the folder afterwards). The kit is not edited.
+     - tests/test_concurrent_layout.py starts eight generator runs at once,
+       each in its own copy of the tree, and requires all eight to succeed
+       with the same geometry. With the private folder taken out, the test
+       failed in one of three tries here. Five whole sign-off runs in a row
+       on a clean clone are listed in the closing note of the repair.
+   * - R2
+     - medium
+     - benches/snm_post.py exited without a figure when a butterfly had one
+       lobe, a folded curve or a curve that was not an inverter's. A fault
+       or a mismatch sample that removes a stable state then voided the run
+       instead of failing the row.
+     - The post script gives each state's margin as Seevinck's static noise
+       margin: the smallest noise voltage, in series with both inverter
+       inputs, at which the cell is left with one stable state. For curves
+       that cross every 45 degree line once it equals the largest square, and
+       it stays defined for folded and flat curves. A state that is missing,
+       or a margin under 1 mV, reads 0 mV, and the ratio reads 0 % when hold
+       SNM is 0. Only missing, empty, garbled or cut-short files, and a sweep
+       that does not rise from 0 to the supply, are still errors.
+     - tests/test_snm_post.py: a one-lobe butterfly gives 0 mV and 0 %, a
+       2 mV lobe gives 2 mV and a 0.9 mV lobe gives 0, swapped lobes and
+       exchanged files give one figure, folded curves agree with a
+       brute-force crossing count that shares no code with the script, and
+       missing and garbled files still fail. A simulated cell with 15 kohm
+       from Q to VSS (tests/cases/snm/q_leak_15k) gives 0 mV. On the tt_27
+       schematic, ``signoff sim`` printed the same figures before and after
+       the change (481.551 mV).
+   * - R3
+     - high
+     - The read 0 after a rewrite at ss_m40 runs M9 near its threshold, and
+       the column study left 2 of 100 mismatch samples unsensed after 20 ns.
+     - not built yet
+     - ``sram11t:spec:read_correct`` and ``blemra:mc`` (see case S1 and the
+       column study below).
+   * - R4
+     - low
+     - The mirror history (read 0, write 1, read 1) starts a read 1 with G9
+       high, so RBL dips until M10 discharges G9.
+     - not built yet
+     - The read bench's rbl_dip_mv waits in ``sram11t:spec:read_correct``.
+   * - R5
+     - high
+     - Three of fourteen random width sets failed M1.b at x = 3.224 um in
+       row R, each with a narrow M9 beside a wider M11. The Metal1 stub from
+       M11's N column to its Via1 landing stopped at the column's foot, and
+       the bridge to a shorter M9 sat above the stub's ledge, which left a
+       notch of 0.13 um. Any M11 taller than M9 by less than about 0.37 um
+       failed (M9 0.40 um under M11 0.80 um as well).
+
+       The repair found a second case in row P. The footprint model gave
+       every dog-bone PCell a 0.26 um Metal1 column, but the kit draws it as
+       high as the channel from 0.27 to 0.29 um, so a pull-up of that width
+       failed M1.b against the QB track.
+     - Both N stubs now run up to the row's centre line, where every bridge
+       is centred, so stub and bridge merge. The footprint model gives each
+       column's Metal1 height, and the plan places rows from it. The sizes
+       loader refuses a width outside the sizing range of 0.15 to 2.0 um,
+       which blemra/sizes.py states once. The pitch at the first sizes is
+       unchanged (4.51 um by 4.265 um).
+     - The four failing sets are cases in tests/cases/layout. Plan-level
+       tests in tests/test_cell11t.py check the stub against the bridge and
+       the column clearances on those cases and at the ends of the range,
+       and the footprint test compares the Metal1 columns with the kit's
+       PCells at 13 widths up to 2.0 um.
+       ``JOBS=4 benches/studies/layout_sizes.sh`` (ten random sets over the
+       whole range with seed 23, and the four cases) passed signoff's drc
+       and lvs on all fourteen sets. The study is not part of CI.
+
 Studies
 -------
 
