@@ -19,7 +19,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `python3 -m blemra cell cell11t --sizes tests/cases/sizes_cell11t.json -o build/cell11t.gds` | the cell's GDS, and its schematic netlist in `build/spice/cell11t.spice` |
 
-The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, or a width off the 10 nm grid, stops the command with an error and writes nothing.
+The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing.
 
 ## Commands of the flow
 
