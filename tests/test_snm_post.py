@@ -167,7 +167,7 @@ def brute_force_lobes(curve_a, curve_b, step=0.0001):
     0.1 mV in either coordinate, and for each corner the longest side that
     keeps the upper right corner under the upper curve is found by bisection.
     The upper curve is read as QB over Q by plain interpolation, so the search
-    shares no code with the rotated distance of the post script. It can only
+    shares no code with the noise margins of the post script. It can only
     undershoot, by about one step.
     """
     def walk(curve):
