@@ -17,6 +17,11 @@ def up(value):
     return math.ceil(round(value / tech.GRID, 6)) * tech.GRID
 
 
+def read_stack(widths, x, y):
+    """M11 and M9 in row R, sharing N where their widths are equal."""
+    return MosStack("nmos", [("M11", widths["M11"], "RBL", "RWL", "N"), ("M9", widths["M9"], "N", "G9", "VSS")], x=x, y=y)
+
+
 @dataclasses.dataclass
 class Plan:
     width: float
@@ -98,8 +103,7 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
         "M8": -(tech.M1_WIDTH / 2 + tech.M1_SPACE + STACK_M1[0] / 2) - length["M8"] + tech.PAD / 2,
         "M11": tech.M1_WIDTH / 2 + tech.M1_SPACE + STACK_M1[0] / 2 - tech.PAD / 2,
     }
-    read = MosStack("nmos", [("M11", widths["M11"], "RBL", "RWL", "N"), ("M9", widths["M9"], "N", "G9", "VSS")],
-                    x=starts["M11"], y=levels["row_r"])
+    read = read_stack(widths, starts["M11"], levels["row_r"])
     ends = [starts["M6"] + length["M5_M6"], starts["M10"] + length["M10"], read.right]
     centre = up(EDGE - min(starts.values()))
     width = up(centre + max(ends) + EDGE)
@@ -124,8 +128,7 @@ def build(cell, widths, pcells=True):
     m7 = MosStack("nmos", [("M7", widths["M7"], "G8", "RWL", "Q")], x=starts["M7"], y=lv["row_a"]).draw(cell, pcells)["M7"]
     m10 = MosStack("nmos", [("M10", widths["M10"], "QB", "RWL", "G9")], x=starts["M10"], y=lv["row_a"]).draw(cell, pcells)["M10"]
     m8 = MosStack("nmos", [("M8", widths["M8"], "VDDA", "G8", "N")], x=starts["M8"], y=lv["row_r"]).draw(cell, pcells)["M8"]
-    read = MosStack("nmos", [("M11", widths["M11"], "RBL", "RWL", "N"), ("M9", widths["M9"], "N", "G9", "VSS")],
-                    x=starts["M11"], y=lv["row_r"]).draw(cell, pcells)
+    read = read_stack(widths, starts["M11"], lv["row_r"]).draw(cell, pcells)
     m11, m9 = read["M11"], read["M9"]
 
     # RAILS AND TAPS
