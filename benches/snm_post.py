@@ -1,8 +1,9 @@
-import math
 import os
 import sys
 
 import numpy as np
+
+from wrdata import WrdataError, read_columns
 
 CURVE_FILES = {
     "hold": ("hold_force_q.dat", "hold_force_qb.dat"),
@@ -24,36 +25,7 @@ class SnmError(Exception):
 
 def read_curve(path, forced, measured):
     """Node voltages from a wrdata file, as (forced, measured) arrays."""
-    if not os.path.isfile(path):
-        raise SnmError(f"{path}: missing")
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except UnicodeDecodeError:
-        raise SnmError(f"{path}: not a text file")
-    if not lines:
-        raise SnmError(f"{path}: empty")
-
-    header = lines[0].split()
-    for name in (forced, measured):
-        if name not in header:
-            raise SnmError(f"{path}: no column {name} in the header '{lines[0].strip()}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SnmError(f"{path}:{number}: not a row of numbers: '{line.strip()}'")
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path}:{number}: expected {len(header)} finite numbers: '{line.strip()}'")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise SnmError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-
-    table = np.array(rows)
-    return table[:, header.index(forced)], table[:, header.index(measured)]
+    return tuple(read_columns(path, (forced, measured), MIN_POINTS))
 
 
 def check_sweep(forced, supply, name):
@@ -213,7 +185,7 @@ def main():
             raise SnmError(f"SIGNOFF_VDD is not a number: '{supply}'")
         hold = butterfly_snm(folder, "hold", supply)
         read = butterfly_snm(folder, "read", supply)
-    except (SnmError, OSError) as error:
+    except (SnmError, WrdataError, OSError) as error:
         print(f"snm_post: {error}", file=sys.stderr)
         return 1
 
