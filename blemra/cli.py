@@ -5,12 +5,15 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 from blemra import netlist, sizes, tech
 from blemra.cells import NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("signoff", "sram11t.toml")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 def kit_klayout():
@@ -65,6 +68,69 @@ def command_cell(arguments):
     print(f"wrote {out} and {spice}")
 
 
+def read_config(path):
+    """Benches, corners and rows of a sign-off configuration and the files it includes."""
+    merged = {"bench": [], "corner": [], "spec": []}
+    pending = [Path(path)]
+    while pending:
+        current = pending.pop()
+        try:
+            with open(ROOT / current, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise SystemExit(f"error: the configuration {current} does not exist")
+        except tomllib.TOMLDecodeError as error:
+            raise SystemExit(f"error: the configuration {current} can't be read: {error}")
+        include = data.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for key in merged:
+            merged[key] += data.get(key, [])
+    return merged
+
+
+def bench_command(arguments):
+    """The signoff sim command line for a bench at one corner, or exit 2 on a name the configuration lacks."""
+    config = read_config(arguments.config)
+    benches = [bench["name"] for bench in config["bench"]]
+    if arguments.bench not in benches:
+        print(f"error: no bench named '{arguments.bench}' in {arguments.config}; "
+              f"the benches are {', '.join(benches)}", file=sys.stderr)
+        raise SystemExit(2)
+
+    corners = [corner for corner in config["corner"]
+               if corner.get("process") == arguments.corner and corner.get("temp") == arguments.temp]
+    if len(corners) != 1:
+        known = sorted({corner.get("temp") for corner in config["corner"] if corner.get("process") == arguments.corner})
+        print(f"error: no corner at {arguments.corner} and {arguments.temp} C in {arguments.config}; "
+              f"the temperatures at {arguments.corner} are {', '.join(map(str, known))} C", file=sys.stderr)
+        raise SystemExit(2)
+
+    command = ["signoff", "sim", str(arguments.config), arguments.bench, "--corner", corners[0]["name"]]
+    if not arguments.extracted:
+        command.append("--schematic")
+
+    # A bench whose rows all set one supply (the leakage row's 0.6 V) runs there unless told otherwise.
+    supplies = {row.get("at", {}).get("vdd") for row in config["spec"]
+                if row.get("figure", "").startswith(f"{arguments.bench}.")}
+    vdd = arguments.vdd
+    if vdd is not None and not 0 < vdd <= 2 * max(corner.get("vdd", 0) for corner in config["corner"]):
+        print(f"error: --vdd {vdd} V is outside 0 to twice the highest corner supply", file=sys.stderr)
+        raise SystemExit(2)
+    if vdd is None and len(supplies) == 1 and None not in supplies:
+        vdd = supplies.pop()
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd}"]
+    return command
+
+
+def command_bench(arguments):
+    command = bench_command(arguments)
+    if shutil.which(command[0]) is None:
+        raise SystemExit("error: signoff is not on PATH")
+    print(" ".join(command), flush=True)
+    return subprocess.run(command, cwd=ROOT).returncode
+
+
 def parser():
     top = argparse.ArgumentParser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -75,13 +141,21 @@ def parser():
     cell.add_argument("-o", "--output", required=True, help="GDS file to write")
     cell.add_argument("--netlist", help="schematic netlist to write (default: spice/CELL.spice beside the GDS)")
     cell.set_defaults(run=command_cell)
+
+    bench = commands.add_parser("bench", help="run a signoff bench at one corner and print its figures")
+    bench.add_argument("bench", help="bench name in the configuration (snm, write, drv, leak, disturb)")
+    bench.add_argument("--corner", required=True, choices=PROCESSES, help="process corner")
+    bench.add_argument("--temp", required=True, type=int, help="temperature in C")
+    bench.add_argument("--extracted", action="store_true", help="simulate the extracted netlist, not the schematic")
+    bench.add_argument("--vdd", type=float, help="supply in V (default: the corner's, or the one its rows set)")
+    bench.add_argument("--config", type=Path, default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
+    bench.set_defaults(run=command_bench)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    arguments.run(arguments)
-    return 0
+    return arguments.run(arguments) or 0
 
 
 if __name__ == "__main__":
