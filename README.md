@@ -33,11 +33,20 @@ The flow of the design names the commands below. Those not built yet are rows of
 | `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t today) | `blemra:tile` for arr8x8 |
 | `blemra check lvs GDS` | `signoff run signoff/sram11t.toml --only lvs` | `blemra:tile` for arr8x8 |
 | `blemra check pex GDS` | `signoff run signoff/sram11t.toml --only pex`, or `signoff extract signoff/sram11t.toml cell11t` for the netlist alone | `blemra:tile` for arr8x8 |
-| `blemra bench NAME --corner ss --temp 125 [--extracted]` | `signoff sim signoff/sram11t.toml NAME --corner ss_125 [--schematic]`, which runs on the extracted cell unless `--schematic` is given; only the snm bench exists | `blemra:bench-command` |
+| `blemra bench NAME --corner ss --temp 125 [--extracted]` | `python3 -m blemra bench ...`, below | |
 | `blemra views arr8x8` | not built | `blemra:views` |
 | `make mc` | not built | `blemra:mc` |
 
 The project does not wrap signoff, so the three `blemra check` commands stay mapped to `signoff run` and are not built as commands of their own.
+
+## Benches
+
+`python3 -m blemra bench write --corner ss --temp 125` runs `signoff sim signoff/sram11t.toml write --corner ss_125 --schematic` and prints the bench's figures. With `--extracted` it simulates the extracted cell instead, as `signoff run` does. A bench whose rows all set one supply runs there (the leak bench at the hold_leakage row's 0.6 V), and `--vdd` sets another. A bench, corner or temperature that the configuration does not hold stops the command with exit 2 before anything runs.
+
+| bench | deck | figures |
+|---|---|---|
+| snm | benches/snm.sp, benches/snm_post.py | hold_snm_mv, read_snm_mv, read_hold_ratio_pct |
+| write | benches/write.sp, benches/write_post.py | write_bl_mv, write_blb_mv, write_margin_mv (the smaller side) |
 
 ## Folders
 
