@@ -92,8 +92,14 @@ These are the findings DR1 to DR10 of the design review.
        sides and reports the smaller.
      - The sizes file holds one width for each latch pair (M1_M3, M2_M4,
        M5_M6), and blemra/sizes.py rejects any other width name, so unequal
-       pairs cannot be sized. The both-sides write bench and its asymmetric
-       case wait in ``sram11t:spec:write_margin``.
+       pairs cannot be sized. benches/write.sp sweeps each side in its own
+       DC sweep, and write_margin_mv is the smaller side.
+       tests/test_write.py runs it on the review's case (M6 at 0.15 um
+       beside M3 at 0.60 um, tests/cases/write/dr5_blb_weak.spice) and on
+       its mirror at sf_m40. The weak side reads 142 mV and the strong side
+       318 mV in both, so each fails the 200 mV row on the side that is
+       weak. At the first sizes both sides read 327 mV at sf_m40 on the
+       extracted cell.
    * - DR6
      - medium
      - Parallel Optuna workers reseed the sampler, and resumed studies keep
@@ -143,9 +149,12 @@ These are the findings DR1 to DR10 of the design review.
      - The sizing output records the fault's figure on the winning sizes. If
        the fault is no longer caught it stays in as a listed miss, and the
        design is not weakened to catch it.
-     - Not built yet: the fault needs the write bench
-       (``sram11t:spec:write_margin``), and its figure on the winning sizes
-       waits in ``blemra:sizing``.
+     - The fault ``pullup_wide`` (tests/faults/pullup_wide.patch sets
+       M1_M3 to 0.60 um in the sizes file) in ``signoff run
+       signoff/sram11t.toml``. On the extracted cell it brings write margin
+       to 193 mV at sf_m40 and 199 mV at sf_125, so spec:write_margin
+       catches it, still by only 7 mV. Its figure on the winning sizes waits
+       in ``blemra:sizing``.
 
 Second review of the plan
 -------------------------
