@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns
+from wrdata import WrdataError, read_columns, run_folder
 
 CURVE_FILES = {
     "hold": ("hold_force_q.dat", "hold_force_qb.dat"),
@@ -175,14 +175,7 @@ def butterfly_snm(folder, mode, supply):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise SnmError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        try:
-            supply = float(supply)
-        except ValueError:
-            raise SnmError(f"SIGNOFF_VDD is not a number: '{supply}'")
+        folder, supply = run_folder()
         hold = butterfly_snm(folder, "hold", supply)
         read = butterfly_snm(folder, "read", supply)
     except (SnmError, WrdataError, OSError) as error:

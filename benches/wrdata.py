@@ -40,3 +40,15 @@ def read_columns(path, names, min_points):
 
     table = np.array(rows)
     return [table[:, header.index(name)] for name in names]
+
+
+def run_folder():
+    """The run folder and supply that signoff gives a post script, from SIGNOFF_DIR and SIGNOFF_VDD."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        raise WrdataError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        return folder, float(supply)
+    except ValueError:
+        raise WrdataError(f"SIGNOFF_VDD is not a number: '{supply}'")

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns
+from wrdata import WrdataError, read_columns, run_folder
 
 SIDES = {
     # figure: (file, pulled bitline, held bitline, node holding the 1, node holding the 0)
@@ -72,14 +72,7 @@ def margins(folder, supply):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise WriteError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        try:
-            supply = float(supply)
-        except ValueError:
-            raise WriteError(f"SIGNOFF_VDD is not a number: '{supply}'")
+        folder, supply = run_folder()
         sides = margins(folder, supply)
     except (WriteError, WrdataError, OSError) as error:
         print(f"write_post: {error}", file=sys.stderr)
