@@ -1,8 +1,9 @@
-import math
 import os
 import sys
 
 import numpy as np
+
+from wrdata import WrdataError, read_columns
 
 DATA_FILE = "disturb.dat"
 TIME_COLUMN = "time"
@@ -22,36 +23,8 @@ class DisturbError(Exception):
 # READING
 
 def read_table(path, columns):
-    """The named columns of a wrdata file, as arrays."""
-    if not os.path.isfile(path):
-        raise DisturbError(f"{path}: missing")
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except UnicodeDecodeError:
-        raise DisturbError(f"{path}: not a text file")
-    if not lines:
-        raise DisturbError(f"{path}: empty")
-
-    header = lines[0].split()
-    for name in columns:
-        if name not in header:
-            raise DisturbError(f"{path}: no column {name} in the header '{lines[0].strip()}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise DisturbError(f"{path}:{number}: not a row of numbers: '{line.strip()}'")
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise DisturbError(f"{path}:{number}: expected {len(header)} finite numbers: '{line.strip()}'")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise DisturbError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-
-    table = np.array(rows)
-    data = {name: table[:, header.index(name)] for name in columns}
+    """The named columns of a wrdata file, by name."""
+    data = dict(zip(columns, read_columns(path, columns, MIN_POINTS)))
     if np.any(np.diff(data[TIME_COLUMN]) < 0):
         raise DisturbError(f"{path}: time runs backwards")
     return data
@@ -114,7 +87,7 @@ def main():
         if not folder:
             raise DisturbError("SIGNOFF_DIR must be set")
         flips, margin_mv = figures(folder)
-    except (DisturbError, OSError) as error:
+    except (DisturbError, WrdataError, OSError) as error:
         print(f"disturb_post: {error}", file=sys.stderr)
         return 1
 
