@@ -34,24 +34,29 @@ let grid = 5m
 let sweep_step = 1m
 let steps = floor(supply / grid + 1e-6)
 
+* BOOKKEEPING
+* These live in the constants plot, so that each new dc plot still sees
+* them. A name of a net (vdda) would be hidden by that net's vector.
 let low = 0
 let high = 0
 let probe = 0
-let vdda = 0
+let trial = 0
 let top = 0
 let found = 0
 let polarity = 0
+let bl_level = 0
+let blb_level = 0
 let drv_bl_high_mv = 0
 let drv_blb_high_mv = 0
 let drv_mv = 0
 
 while polarity < 2
   if polarity = 0
-    alter vbl dc = $&supply
-    alter vblb dc = 0
+    let bl_level = supply
+    let blb_level = 0
   else
-    alter vbl dc = 0
-    alter vblb dc = $&supply
+    let bl_level = 0
+    let blb_level = supply
   end
 
   * The full supply is tried first, and VDDA = 0 is taken to hold no data.
@@ -59,9 +64,15 @@ while polarity < 2
   let high = steps + 1
   let probe = steps
   while high - low > 1
-    let vdda = probe * grid
-    alter vvdd dc = $&vdda
-    dc vforce_q 0 $&vdda $&sweep_step
+    * Every trial starts from a reset circuit, which drops the alters. At
+    * ss_m40 a sweep after an operating point that needed gmin and source
+    * stepping was seen to leave wrong curves in the sweeps that followed.
+    let trial = probe * grid
+    reset
+    alter vbl dc = $&bl_level
+    alter vblb dc = $&blb_level
+    alter vvdd dc = $&trial
+    dc vforce_q 0 $&trial $&sweep_step
 
     * largest d after the first x at which d < -delta
     let gap = v(xcopy.q) - v(xdut.q)

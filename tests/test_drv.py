@@ -57,7 +57,7 @@ def retention_voltage(gain, q_offset=0.0, qb_offset=0.0):
 
 
 def largest_gap(gain, supply=SUPPLY):
-    """Peak of h(x) - x above the metastable point of the symmetric stub, which equals the depth of its dip below."""
+    """Peak of h(x) - x above the symmetric stub's metastable point, equal to the depth of its dip below."""
     x = np.linspace(supply / 2, supply, int(round(supply / 2e-5)) + 1)
     return loop_gap(x, supply, gain, 0.0, 0.0).max()
 
@@ -166,42 +166,57 @@ def test_never_holds(tmp_path, gain, bl_offset, flags):
 # SCHEMATIC
 
 @pytest.fixture(scope="module")
-def schematic_tt_27(tmp_path_factory):
-    return deck.run(BENCH, deck.schematic_cells(), tmp_path_factory.mktemp("drv_tt_27"))
+def schematic_runs(tmp_path_factory):
+    """Bench figures on the schematic, one run per corner, kept for the module."""
+    runs = {}
+
+    def figures(process, temp):
+        if (process, temp) not in runs:
+            folder = tmp_path_factory.mktemp(f"drv_{process}_{temp}")
+            runs[process, temp] = deck.run(BENCH, deck.schematic_cells(), folder, corner=process, temp=temp)
+        return runs[process, temp]
+    return figures
 
 
-def test_schematic_tt_27(schematic_tt_27):
+def test_schematic_tt_27(schematic_runs):
     # a latch of two subthreshold inverters loses its gain below roughly 50 mV, and the cell holds
     # 481 mV of hold SNM at 1.2 V
-    figures = schematic_tt_27
+    figures = schematic_runs("tt", 27)
     assert set(figures) == set(FIGURES)
     assert 50 <= figures["drv_mv"] <= 300
     assert figures["drv_mv"] == max(figures["drv_bl_high_mv"], figures["drv_blb_high_mv"])
 
 
-def snm_at(folder, vdda, bl_high):
-    """Hold SNM in mV from benches/snm.sp with VDDA lowered and the bitlines at opposite full levels."""
+def snm_at(folder, vdda, bl_high, process, temp):
+    """Hold SNM in mV from benches/snm.sp with VDDA lowered and the bitlines at opposite full levels.
+
+    The snm bench parks each forcing resistor at 1 Tohm. At ss_m40 and 0.15 V that draws more than the
+    cell's own leakage and pulls the free node to ground, so the copy parks it at 1e18 ohm.
+    """
     text = SNM_BENCH.read_text()
-    for old, new in [("Vvdd VDDA 0 {vdd}", "Vvdd VDDA 0 {vdda}"),
-                     ("Vbl BL 0 {vdd}", "Vbl BL 0 {bl_level}"),
-                     ("Vblb BLB 0 {vdd}", "Vblb BLB 0 {blb_level}")]:
-        assert text.count(old) == 1
+    for old, new, count in [("Vvdd VDDA 0 {vdd}", "Vvdd VDDA 0 {vdda}", 1),
+                            ("Vbl BL 0 {vdd}", "Vbl BL 0 {bl_level}", 1),
+                            ("Vblb BLB 0 {vdd}", "Vblb BLB 0 {blb_level}", 1),
+                            (" 1T\n", " 1e18\n", 5)]:
+        assert text.count(old) == count
         text = text.replace(old, new)
     folder.mkdir()
     bench = folder / "snm_retention.sp"
     bench.write_text(text)
     levels = {"bl_level": SUPPLY if bl_high else 0, "blb_level": 0 if bl_high else SUPPLY}
-    deck.run(bench, deck.schematic_cells(), folder / "run", params={"vdda": vdda, **levels})
+    deck.run(bench, deck.schematic_cells(), folder / "run", corner=process, temp=temp,
+             params={"vdda": vdda, **levels})
     result, figures = deck.post(SNM_POST, folder / "run", vdd=vdda)
     assert result.returncode == 0, result.stderr
     return figures["hold_snm_mv"]
 
 
+@pytest.mark.parametrize("process, temp", [("tt", 27), ("ss", -40)])
 @pytest.mark.parametrize("bl_high", [True, False])
-def test_against_snm_bench(tmp_path, schematic_tt_27, bl_high):
+def test_against_snm_bench(tmp_path, schematic_runs, process, temp, bl_high):
     # The snm bench drops a square under 1 mV, and near the fold the square is only about half the loop gap
     # that drv.sp holds to 1 mV, so the square is checked one step either side of the figure. A DRV off by a
     # factor of 2, or a lobe test of the wrong sense, leaves a lobe below or none above.
-    drv = schematic_tt_27["drv_bl_high_mv" if bl_high else "drv_blb_high_mv"] / 1e3
-    assert snm_at(tmp_path / "below", drv - STEP, bl_high) == 0
-    assert snm_at(tmp_path / "above", drv + STEP, bl_high) > 0
+    drv = schematic_runs(process, temp)["drv_bl_high_mv" if bl_high else "drv_blb_high_mv"] / 1e3
+    assert snm_at(tmp_path / "below", drv - STEP, bl_high, process, temp) == 0
+    assert snm_at(tmp_path / "above", drv + STEP, bl_high, process, temp) > 0
