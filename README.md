@@ -47,6 +47,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 |---|---|---|
 | snm | benches/snm.sp, benches/snm_post.py | hold_snm_mv, read_snm_mv, read_hold_ratio_pct |
 | write | benches/write.sp, benches/write_post.py | write_bl_mv, write_blb_mv, write_margin_mv (the smaller side) |
+| drv | benches/drv.sp | drv_bl_high_mv, drv_blb_high_mv, drv_mv (the worse of the two bitline polarities) |
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
 
 ## Folders
