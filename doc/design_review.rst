@@ -129,8 +129,9 @@ These are the findings DR1 to DR10 of the design review.
        stage times printed by .ci/run.
      - .ci/run prints the time of each stage, and signoff runs every
        ngspice process with one thread. The run under ``taskset -c 0,1``
-       waits in ``blemra:ci-time``, and the wake and DRV bisections come with
-       their benches. Both study drivers below run ngspice with one thread
+       waits in ``blemra:ci-time``. benches/drv.sp finds VDDA by bisection
+       on a 5 mV grid in one ngspice run (nine trials for each bitline
+       polarity), and the wake bisection comes with its bench. Both study drivers below run ngspice with one thread
        and at most nproc runs at a time.
    * - DR9
      - medium

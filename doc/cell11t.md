@@ -41,6 +41,15 @@ The generator places every row and routing level from the eight widths, so a new
 
 `JOBS=4 benches/studies/layout_sizes.sh` draws the cell for ten random width sets over the whole range (seed 23) and for the four cases in tests/cases/layout, and runs `signoff run signoff/sram11t.toml --only drc,lvs` on each. All fourteen pass both checks. The cases are the three sets that failed M1.b in row R and a pull-up of 0.28 um that failed M1.b in row P, each before its fix.
 
+## Benches
+
+The benches are ngspice decks in benches/ that signoff runs on the extracted cell at all 15 corners, or at the corners their row names. `python3 -m blemra bench NAME --corner ss --temp 125` runs one of them on the schematic.
+
+- **snm** sweeps each storage node through a 1 mohm resistor in hold (WL = RWL = 0) and in read (RWL = RBL = VDD), and benches/snm_post.py gives each butterfly's smaller Seevinck noise margin.
+- **write** holds WL at VDD and gives each side its own DC sweep. One cell holds Q = 1 and has BL pulled down, the other holds QB = 1 and has BLB pulled down. The other bitline first rises from 0 V, which writes the 1, and then stays at VDD while the pulled bitline falls in 1 mV steps. write_margin_mv is the smaller side's highest bitline voltage at which the cell has flipped. The two sides run as separate sweeps, because when one cell flips ngspice may solve the operating point again from scratch and throw a second cell in the same sweep into either state.
+- **drv** bisects VDDA on a 5 mV grid in one ngspice run, with BL and BLB at opposite full levels and RBL at 1.2 V, as the sleeping tile holds them. Each trial cuts the latch open at Q: one copy of the cell has Q forced and gives QB = f(Q), and a second copy has QB forced to that value and gives Q = g(f(Q)). Both states exist when g(f(x)) - x falls more than 1 mV below zero and later rises more than 1 mV above it. drv_mv is the lowest grid point at which both states remain, for the worse polarity, so the true figure lies up to 5 mV lower.
+- **disturb** runs two cells, one reading 0, being written to 1 and reading 1, the other the mirror sequence. RWL stays low during the write, so G8 and G9 enter the second read holding the first data. Each RBL is precharged by a kit pmos (1/0.13 um) and carries 17 fF. flips counts the cells that end the second read with their data lost, and disturb_margin_mv is the smallest Q - QB, in the sense of the written data, from the second RWL rise to the end of the run.
+
 ## Figures
 
 From `signoff run signoff/sram11t.toml` on the extracted layout at the first sizes:
