@@ -38,9 +38,9 @@ def write_currents(folder, totals_pa):
     VDDA, BL and RBL deliver half, three tenths and a fifth of it (negative in
     ngspice's sign), VSS and BLB absorb it, and WL and RWL carry nothing.
     """
+    share = dict(vdda=-0.5, vss=0.9, wl=0, rwl=0, bl=-0.3, blb=0.1, rbl=-0.2)
     lines = ["case " + " ".join(SOURCES)]
     for case, total in totals_pa.items():
-        share = dict(vdda=-0.5, vss=0.9, wl=0, rwl=0, bl=-0.3, blb=0.1, rbl=-0.2)
         lines.append(case + " " + " ".join(f"{share[source] * total * 1e-12:.6e}" for source in SOURCES))
     (folder / "leak_currents.txt").write_text("\n".join(lines) + "\n")
 
