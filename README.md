@@ -48,6 +48,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | snm | benches/snm.sp, benches/snm_post.py | hold_snm_mv, read_snm_mv, read_hold_ratio_pct |
 | write | benches/write.sp, benches/write_post.py | write_bl_mv, write_blb_mv, write_margin_mv (the smaller side) |
 | drv | benches/drv.sp | drv_bl_high_mv, drv_blb_high_mv, drv_mv (the worse of the two bitline polarities) |
+| leak | benches/leak.sp, benches/leak_post.py | leak_q0_na, leak_q1_na, leak_read0_na (each the worse bitline polarity), hold_leak_na (the worst state) |
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
 
 ## Folders
