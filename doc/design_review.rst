@@ -9,11 +9,13 @@ read 0 sinks a few uA against the keeper. The floating gates G8 and G9 keep
 the value of the last read, so every read bench has to set up the history
 that precedes a read.
 
-This first landing holds the cell11t schematic and layout, the snm bench and
-signoff/sram11t.toml with two planted faults: Q shorted to N in the layout
-(entries lvs, spec:read_snm and spec:read_snm_ratio) and gates grown until
-their source and drain contacts stand closer to poly than Cnt.f (the drc
-item cell11t/Cnt.f). Every other part is listed in signoff/pending under
+The project holds the cell11t schematic and layout, the cell benches (snm,
+write, drv, leak and disturb) and signoff/sram11t.toml with three planted
+faults: Q shorted to N in the layout (entries lvs, spec:read_snm and
+spec:read_snm_ratio), gates grown until their source and drain contacts
+stand closer to poly than Cnt.f (the drc item cell11t/Cnt.f), and the
+pull-up pair four times wider (spec:write_margin). Every cell-level row of
+the specification is met on the extracted cell. Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
 ``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
 project's own items.
@@ -140,9 +142,16 @@ These are the findings DR1 to DR10 of the design review.
        full RBL voltage.
      - The leak bench makes the state with a transient read 0 and measures
        after settling.
-     - Not built yet: ``sram11t:spec:hold_leakage``. The leakage study below
-       makes the state by a transient and finds G9 still at 512 mV after
-       10 us.
+     - benches/leak.sp writes each state at 1.2 V, reads the read-0 cells
+       with RWL, and only then lets VDDA fall to the row's 0.6 V. It
+       measures from 50 to 50.5 us, where the read-0 figure is within 0.15 %
+       of its value at 100 us to 2 ms on the schematic and within 1 % on the
+       extracted cell. ``test_read0_state_is_worst`` in tests/test_leak.py
+       requires the read-0 state to be the largest of the three at tt_27 on
+       the schematic, within 0.01 pA, and G9 to stay above 400 mV. There the
+       read-0 state leads the Q = 0 state by 0.26 pA (30.122 against
+       29.861 pA), and G9 is at 510 mV. On the extracted cell in ``signoff
+       run`` the row reads 0.029482 nA, from the read-0 state with BL high.
    * - DR10
      - medium
      - In the design review's runs, the pull-up fault was caught by only 0.4
@@ -202,13 +211,16 @@ The second review of the plan raised three further cases.
      - The leakage row sets every terminal to 0.6 V. In the sleeping tile,
        BL and BLB stay at opposite full levels, and a precharged RBL stays at
        1.2 V, so the bench measures a bias that never occurs.
-     - not built yet
+     - fixed
      - The leak bench sets only VDDA to {vdd}. It holds RBL at 1.2 V and
        BL/BLB at 1.2 V and 0 V in both polarities for each state, sums the
        current delivered by every source and reports the worst.
-     - The leakage study below gives 28.4 pA against 18.5 pA, which is
-       still 35 times under the 1 nA row. The leak bench waits in
-       ``sram11t:spec:hold_leakage``.
+     - benches/leak.sp keeps the periphery at a fixed 1.2 V while the row
+       sets {vdd} to 0.6 V. The leakage study below gives 28.4 pA against
+       18.5 pA with shared terminals. The bench, which measures later, gives
+       30.1 pA on the schematic and 29.5 pA on the extracted cell, 34 times
+       under the 1 nA row. ``test_schematic_against_study`` requires the
+       bench's figure to lie between the study's and 8 % above it.
 
 Review of the first landing
 ---------------------------
@@ -436,5 +448,5 @@ read-0 figures are still rising a little at 10 us.
 After a read 0, G9 is still at 512 mV at 10 us and N is at ground. At the
 first sizes, N is also at ground in the plain Q = 0 state, because G9 rests
 at 207 mV and M8 is off. The read-0 state therefore leads the Q = 0 state by
-only 0.1 pA. A test that the read-0 state is the largest needs a tolerance
-for this.
+only 0.2 pA at the tile's bias (0.1 pA with shared terminals). A test that
+the read-0 state is the largest needs a tolerance for this.

@@ -1,9 +1,8 @@
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from tests import deck
+import deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "leak.sp"
@@ -185,19 +184,17 @@ def test_written_and_read_states(tmp_path, r_one, r_read, q1_na, read0_na):
 # SCHEMATIC
 
 @pytest.fixture(scope="module")
-def schematic_runs(tmp_path_factory):
-    """Two separate runs of the bench on the schematic, started together because each takes minutes."""
-    cells = deck.schematic_cells()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {name: pool.submit(simulate, cells, tmp_path_factory.mktemp(name)) for name in ("dr9", "study")}
+def schematic(tmp_path_factory):
+    """One run of the bench on the schematic, shared by the tests below because it takes minutes."""
+    return simulate(deck.schematic_cells(), tmp_path_factory.mktemp("schematic"))
 
 
-def test_read0_state_is_worst(schematic_runs):
+def test_read0_state_is_worst(schematic):
     # DR9. The read-0 state leads the Q = 0 state by about 0.26 pA at the first sizes. Max steps from 0.1 to
     # 10 ns and reltol from 1e-4 to 1e-6 moved each figure by under 0.3 fA, and figures are printed to 1 fA,
     # so 0.01 pA of tolerance only absorbs numerical scatter.
     tolerance_na = 1e-5
-    figures = schematic_runs["dr9"].result()
+    figures = schematic
     others = max(figures["leak_q0_na"], figures["leak_q1_na"])
     assert figures["leak_read0_na"] >= others - tolerance_na
     assert figures["hold_leak_na"] == pytest.approx(figures["leak_read0_na"], abs=tolerance_na)
@@ -207,10 +204,10 @@ def test_read0_state_is_worst(schematic_runs):
     assert figures["leak_read0_g9_mv"] > 400
 
 
-def test_schematic_against_study(schematic_runs):
+def test_schematic_against_study(schematic):
     # The study gives 28.4 pA from 9 to 10 us, and the bench measures from 50 us. Over that time G8
     # recovers, and the settle study saw the worst case rise by 5.9%, so the figure must lie above the
     # study's and within 8% of it. The worst case must be the study's, read 0 with BL high.
-    figures = schematic_runs["study"].result()
+    figures = schematic
     assert 0.0284 <= figures["hold_leak_na"] <= 0.0284 * 1.08
     assert figures["hold_leak_na"] == figures["leak_read0_bl_high_na"]

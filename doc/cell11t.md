@@ -48,6 +48,7 @@ The benches are ngspice decks in benches/ that signoff runs on the extracted cel
 - **snm** sweeps each storage node through a 1 mohm resistor in hold (WL = RWL = 0) and in read (RWL = RBL = VDD), and benches/snm_post.py gives each butterfly's smaller Seevinck noise margin.
 - **write** holds WL at VDD and gives each side its own DC sweep. One cell holds Q = 1 and has BL pulled down, the other holds QB = 1 and has BLB pulled down. The other bitline first rises from 0 V, which writes the 1, and then stays at VDD while the pulled bitline falls in 1 mV steps. write_margin_mv is the smaller side's highest bitline voltage at which the cell has flipped. The two sides run as separate sweeps, because when one cell flips ngspice may solve the operating point again from scratch and throw a second cell in the same sweep into either state.
 - **drv** bisects VDDA on a 5 mV grid in one ngspice run, with BL and BLB at opposite full levels and RBL at 1.2 V, as the sleeping tile holds them. Each trial cuts the latch open at Q: one copy of the cell has Q forced and gives QB = f(Q), and a second copy has QB forced to that value and gives Q = g(f(Q)). Both states exist when g(f(x)) - x falls more than 1 mV below zero and later rises more than 1 mV above it. drv_mv is the lowest grid point at which both states remain, for the worse polarity, so the true figure lies up to 5 mV lower.
+- **leak** runs six cells in one transient, one for each state (Q = 0, Q = 1, and the state a read 0 leaves) and each bitline polarity. Each state is written, and for the read-0 cells read, at 1.2 V. VDDA then falls to {vdd}, which the hold_leakage row sets to 0.6 V, while the periphery stays at a fixed 1.2 V. BL and BLB sit at opposite full levels and RBL stays precharged. Each cell's figure is the current that its sources deliver, averaged from 50 to 50.5 us. The wait is long because the falling VDDA couples G8 about 75 mV below ground, and G8 recovers by leakage alone. hold_leak_na is the worst state, each state taking its worse polarity. The run takes about 4 minutes.
 - **disturb** runs two cells, one reading 0, being written to 1 and reading 1, the other the mirror sequence. RWL stays low during the write, so G8 and G9 enter the second read holding the first data. Each RBL is precharged by a kit pmos (1/0.13 um) and carries 17 fF. flips counts the cells that end the second read with their data lost, and disturb_margin_mv is the smallest Q - QB, in the sense of the written data, from the second RWL rise to the end of the run.
 
 ## Figures
@@ -60,5 +61,14 @@ From `signoff run signoff/sram11t.toml` on the extracted layout at the first siz
 | read SNM, largest of 15 corners | 525.4 mV | ss_m40 |
 | read SNM over hold SNM | 100 % | every corner |
 | read SNM, mean minus 3 sigma of 40 mismatch samples | 452.3 mV | tt_27 |
+| write margin, smallest of 15 corners (both sides alike) | 327 mV | sf_m40 |
+| write margin, largest of 15 corners | 498 mV | fs_125 |
+| data retention voltage, worst of 15 corners | 180 mV | fs_125 |
+| data retention voltage, best of 15 corners | 70 mV | ff_m40 |
+| hold leakage at VDDA = 0.6 V, worst state (read 0, BL high) | 29.5 pA | tt_27 |
+| cells that lose their data in the disturb sequence | 0 | every corner |
+| smallest Q - QB during the read after a rewrite | 1079.9 mV | ff_125 |
 
 Read SNM equals hold SNM within a fraction of a mV, because the read port only adds the gates of M8 and M9 to Q and QB. With Q shorted to N (tests/faults/q_short_n.patch), M11 pulls Q toward RBL during a read and the ratio falls to 51.3 % at fs_125, while read SNM itself stays at 203.1 mV there.
+
+With the pull-up pair four times wider (tests/faults/pullup_wide.patch sets M1 and M3 to 0.60 um), the write margin falls to 193 mV at sf_m40 and 199 mV at sf_125, so the write_margin row catches the fault by 7 mV. At tt_27 the read-0 state leaks 0.3 pA more than the plain Q = 0 state, because G9, left high by the read, keeps N at ground against RBL at 1.2 V.
