@@ -71,4 +71,4 @@ From `signoff run signoff/sram11t.toml` on the extracted layout at the first siz
 
 Read SNM equals hold SNM within a fraction of a mV, because the read port only adds the gates of M8 and M9 to Q and QB. With Q shorted to N (tests/faults/q_short_n.patch), M11 pulls Q toward RBL during a read and the ratio falls to 51.3 % at fs_125, while read SNM itself stays at 203.1 mV there.
 
-With the pull-up pair four times wider (tests/faults/pullup_wide.patch sets M1 and M3 to 0.60 um), the write margin falls to 193 mV at sf_m40 and 199 mV at sf_125, so the write_margin row catches the fault by 7 mV. At tt_27 the read-0 state leaks 0.3 pA more than the plain Q = 0 state, because G9, left high by the read, keeps N at ground against RBL at 1.2 V.
+With the pull-up pair four times wider (tests/faults/pullup_wide.patch sets M1 and M3 to 0.60 um), the write margin falls to 193 mV at sf_m40 and 199 mV at sf_125, so the write_margin row catches the fault by 7 mV. On the extracted cell at tt_27 and 0.6 V, the state left by a read 0 leaks 29.5 pA against 29.1 pA for the plain Q = 0 state, with G9 still at 445 mV after 50 us.
