@@ -9,7 +9,7 @@ SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
 all: $(VENV)/installed layouts
 
-layouts: build/cell11t.gds
+layouts: build/cell11t.gds build/core8x8.gds
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -20,6 +20,9 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) cell cell11t --sizes $(SIZES) -o build/cell11t.gds
+
+build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
+	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds
 
 # TESTS AND SIGN-OFF
 test: unit signoff

@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from blemra import netlist, sizes, tech
+from blemra import array, netlist, sizes, tech
 from blemra.cells import NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,13 +38,21 @@ def kit_environment():
         yield dict(os.environ, KLAYOUT_PATH=str(kit_klayout()), TMPDIR=private)
 
 
-def draw_cell(cell, sizes_path, out):
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        """One line starting 'error:', as every other refusal of the command prints."""
+        self.exit(2, f"error: {self.prog}: {message}\n")
+
+
+def draw_cell(cell, sizes_path, out, rows=None, cols=None):
     """Run the layout generator under klayout, which alone registers the kit's PCell library."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise SystemExit("error: klayout is not on PATH")
     command = [klayout, "-zz", "-r", str(ROOT / "blemra" / "layout_main.py"), "-rd", f"root={ROOT}",
                "-rd", f"cell={cell}", "-rd", f"sizes={Path(sizes_path).resolve()}", "-rd", f"out={Path(out).resolve()}"]
+    if rows is not None:
+        command += ["-rd", f"rows={rows}", "-rd", f"cols={cols}"]
     with kit_environment() as environment:
         done = subprocess.run(command, env=environment, capture_output=True, text=True)
     if done.returncode != 0 or not Path(out).is_file():
@@ -66,6 +74,27 @@ def command_cell(arguments):
     draw_cell(arguments.cell, arguments.sizes, out)
     netlist.write(arguments.cell, arguments.sizes, spice)
     print(f"wrote {out} and {spice}")
+
+
+def command_array(arguments):
+    refused = array.supported(arguments.cell, arguments.rows, arguments.cols)
+    if refused:
+        raise SystemExit(f"error: {refused}")
+    out = Path(arguments.output)
+    if out.suffix.lower() != ".gds":
+        raise SystemExit(f"error: the output must be a .gds file, not {out}")
+    sizes_path = arguments.sizes or ROOT / "tests" / "cases" / f"sizes_{arguments.cell}.json"
+    try:
+        sizes.load(sizes_path, arguments.cell)
+    except sizes.SizesError as error:
+        raise SystemExit(f"error: {error}")
+
+    name = array.name(arguments.rows, arguments.cols)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{name}.spice"
+    draw_cell(arguments.cell, sizes_path, out, arguments.rows, arguments.cols)
+    netlist.write_array(arguments.cell, sizes_path, arguments.rows, arguments.cols, name, spice)
+    print(f"wrote {out} ({name}) and {spice}")
 
 
 def read_config(path):
@@ -132,7 +161,7 @@ def command_bench(arguments):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
+    top = Parser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
 
     cell = commands.add_parser("cell", help="draw a cell's layout and write its schematic netlist")
@@ -141,6 +170,15 @@ def parser():
     cell.add_argument("-o", "--output", required=True, help="GDS file to write")
     cell.add_argument("--netlist", help="schematic netlist to write (default: spice/CELL.spice beside the GDS)")
     cell.set_defaults(run=command_cell)
+
+    tile = commands.add_parser("array", help="draw an array of a cell with strap columns and guard ring, and its netlist")
+    tile.add_argument("cell", help="cell to tile (cell11t)")
+    tile.add_argument("--rows", required=True, type=int, help="rows (8 in this release)")
+    tile.add_argument("--cols", required=True, type=int, help="columns (8 in this release)")
+    tile.add_argument("--sizes", help="sizes file (JSON; default tests/cases/sizes_CELL.json)")
+    tile.add_argument("-o", "--output", required=True, help="GDS file to write")
+    tile.add_argument("--netlist", help="schematic netlist to write (default: spice/coreRxC.spice beside the GDS)")
+    tile.set_defaults(run=command_array)
 
     bench = commands.add_parser("bench", help="run a signoff bench at one corner and print its figures")
     bench.add_argument("bench", help="bench name in the configuration (snm, write, drv, leak, disturb)")

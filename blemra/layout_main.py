@@ -1,4 +1,5 @@
-# Run by klayout -zz -r, which passes its -rd values (cell, sizes, out, root) as globals.
+# Run by klayout -zz -r, which passes its -rd values (cell, sizes, out, root, and rows and cols for an array)
+# as globals.
 
 import os
 import sys
@@ -8,7 +9,7 @@ sys.path.insert(0, root)  # noqa: F821, set by klayout -rd
 
 import klayout.db as db  # noqa: E402
 
-from blemra import sizes as sizes_file, tech  # noqa: E402
+from blemra import array, sizes as sizes_file, tech  # noqa: E402
 from blemra.cells import builder  # noqa: E402
 
 
@@ -18,8 +19,12 @@ def main():
     layout.dbu = tech.DBU
     layout.technology_name = tech.TECHNOLOGY
     db.Library.library_by_name(tech.PCELL_LIBRARY)
-    top = layout.create_cell(cell)  # noqa: F821
-    builder(cell)(top, checked["width_um"])  # noqa: F821
+    shape = globals().get("rows"), globals().get("cols")
+    if shape == (None, None):
+        top = layout.create_cell(cell)  # noqa: F821
+        builder(cell)(top, checked["width_um"])  # noqa: F821
+    else:
+        array.build_core(layout, checked["width_um"], int(shape[0]), int(shape[1]))
     partial = out + ".partial"  # noqa: F821
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

@@ -134,7 +134,7 @@ def build(cell, widths, pcells=True):
     # RAILS AND TAPS
     pmos = latch.high.bbox()
     well = (pmos.left - tech.NW_PACT_ENCLOSURE, pmos.right + tech.NW_PACT_ENCLOSURE)
-    Strap("VSS", 0, layout.width, 0, RAIL, tap=("p", 0, layout.width)).draw(cell)
+    Strap("VSS", 0, layout.width, 0, RAIL, tap=("p", 0, layout.width, True)).draw(cell)
     Strap("VDDA", 0, layout.width, layout.height, RAIL,
           tap=("n", well[0] + tech.NW_TIE_ENCLOSURE, well[1] - tech.NW_TIE_ENCLOSURE)).draw(cell)
     draw.box(cell, tech.NWELL, well[0], pmos.bottom - tech.NW_PACT_ENCLOSURE, well[1], layout.height)

@@ -69,3 +69,10 @@ def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(number, tech.LABEL_DATATYPE)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
     half = 0.05
     cell.shapes(layout.layer(number, tech.PIN_DATATYPE)).insert(db.DBox(x - half, y - half, x + half, y + half))
+
+
+def stack_centred(cell, x, y, pad_width=0.30, pad_height=0.48):
+    """Via1 and Via2 stacked at (x, y) on a Metal2 pad centred on them, which meets M2.d."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    box(cell, tech.METAL2, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)

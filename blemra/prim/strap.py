@@ -6,7 +6,8 @@ from blemra.prim.tapring import TapRing
 class Strap:
     """A horizontal Metal1 rail of the given width centred on y, from x0 to x1, with a tap under part of it.
 
-    tap: None, or (kind, x0, x1) for a TapRing under the rail.
+    tap: None, or (kind, x0, x1) for a TapRing under the rail, or (kind, x0, x1, True) for one that abuts the
+    same tap of a neighbouring cell.
     """
 
     def __init__(self, net, x0, x1, y, width=0.34, tap=None):
@@ -15,7 +16,7 @@ class Strap:
         if tap is not None and width < tech.CNT_SIZE + 2 * tech.M1_CNT_ENDCAP:
             raise ValueError("a tapped rail must cover its contacts with the M1.c1 endcap")
         self.net, self.x0, self.x1, self.y, self.width = net, x0, x1, y, width
-        self.tap = TapRing(tap[0], tap[1], tap[2], y) if tap else None
+        self.tap = TapRing(tap[0], tap[1], tap[2], y, *tap[3:]) if tap else None
 
     @property
     def top(self):
