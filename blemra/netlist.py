@@ -73,7 +73,9 @@ def write_array(cell, sizes_path, rows, cols, name, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
     title, rest = text.split("\n", 1)
-    partial.write_text(f"{title}\n* Typed out by blemra/netlist.py from schematic/{cell}.spice and {sizes_path}; "
+    shown = Path(sizes_path).resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else sizes_path
+    partial.write_text(f"{title}\n* Typed out by blemra/netlist.py from schematic/{cell}.spice and {shown}; "
                        f"do not edit.\n{rest}")
     partial.replace(out)
     return out

@@ -9,12 +9,14 @@ read 0 sinks a few uA against the keeper. The floating gates G8 and G9 keep
 the value of the last read, so every read bench has to set up the history
 that precedes a read.
 
-The project holds the cell11t schematic and layout, the cell benches (snm,
-write, drv, leak and disturb) and signoff/sram11t.toml with three planted
-faults: Q shorted to N in the layout (entries lvs, spec:read_snm and
-spec:read_snm_ratio), gates grown until their source and drain contacts
-stand closer to poly than Cnt.f (the drc item cell11t/Cnt.f), and the
-pull-up pair four times wider (spec:write_margin). Every cell-level row of
+The project holds the cell11t schematic and layout, the 8x8 cell core
+core8x8 drawn by the Tiler, the cell benches (snm, write, drv, leak and
+disturb) and signoff/sram11t.toml with four planted faults: Q shorted to N
+in the layout (entries lvs, spec:read_snm and spec:read_snm_ratio), gates
+grown until their source and drain contacts stand closer to poly than Cnt.f
+(the drc item cell11t/Cnt.f), the pull-up pair four times wider
+(spec:write_margin), and a VSS rail of the core cut off from all metal
+(lvs). Every cell-level row of
 the specification is met on the extracted cell. Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
 ``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
@@ -58,9 +60,20 @@ These are the findings DR1 to DR10 of the design review.
        shape, and the opened strap is its command fault. Where a group of
        cells without taps can lose its last metal path, a second fault cuts
        it there and must fail lvs.
-     - Not built yet. The coverage check and its planted cases wait in
-       ``blemra:own-checks``, and the tile with both faults waits in
-       ``blemra:tile``.
+     - core8x8 has no group of cells without taps, because every cell
+       carries a P+ tie under its VSS rail and every strap column one under
+       each VSS rail. The second fault is kept all the same:
+       tests/faults/vss_cut_off.patch removes the via stacks and the edge
+       stubs of the VSS rail that rows 3 and 4 share, so that rail's only
+       path to VSS is through the ties and the substrate. signoff's lvs
+       refuses it ("reaches the rest of its net only through the well or
+       substrate"), and the entry ``vss_cut_off`` was caught in
+       ``signoff run signoff/sram11t.toml`` (faults 5 of 6, the sixth being
+       the listed miss of DR1). The opened-strap fault and the coverage
+       check wait in ``blemra:fault:vss_strap_open`` and
+       ``blemra:own-checks``; each Metal3 strap of core8x8 is drawn as one
+       shape from ring to ring, which tests/test_tiler.py checks on a
+       made-up cell.
    * - DR3
      - high
      - At ss_m40 the cell sinks only a few uA, and the schematic column lacks
@@ -253,6 +266,11 @@ R4 belong to the read bench of the tile and are still open.
        with the same geometry. With the private folder taken out, the test
        failed in one of three tries here. Five whole sign-off runs in a row
        on a clean clone are listed in the closing note of the repair.
+       ``blemra array`` draws core8x8 through the same generator start, and
+       the test runs eight of those at once as well. Since core8x8 came in,
+       ``make layouts`` in each fault copy builds both cells, and the fault
+       copies of ``signoff run`` built them in parallel without a loss of
+       the library.
    * - R2
      - medium
      - benches/snm_post.py exited without a figure when a butterfly had one

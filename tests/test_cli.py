@@ -75,3 +75,63 @@ def test_unknown_cell_and_bad_output(tmp_path):
     assert blemra("cell", "nocell", "--sizes", FIRST, "-o", tmp_path / "x.gds").returncode == 2
     done = blemra("cell", "cell11t", "--sizes", FIRST, "-o", tmp_path / "x.oas")
     assert done.returncode != 0 and ".gds" in done.stderr
+
+
+# ARRAY
+ARRAY_PORTS = {f"{bus}[{index}]" for bus in ("WL", "RWL", "BL", "BLB", "RBL") for index in range(8)} | {"VDDA", "VSS"}
+
+
+def one_error_line(done):
+    return done.returncode != 0 and done.stderr.startswith("error:") and done.stderr.strip().count("\n") == 0
+
+
+def test_array_draws_the_core_and_its_netlist(tmp_path):
+    out = tmp_path / "core8x8.gds"
+    done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "-o", out)
+    assert done.returncode == 0, done.stderr
+    name, found = labels(out)
+    assert name == "core8x8" and found == ARRAY_PORTS
+    layout = db.Layout()
+    layout.read(str(out))
+    assert sum(1 for inst in layout.cell("core8x8").each_inst() if inst.cell.name == "cell11t") == 64
+    text = (tmp_path / "spice" / "core8x8.spice").read_text()
+    assert sum(line.startswith("Xr") and line.endswith(" cell11t") for line in text.splitlines()) == 64
+    assert "from schematic/cell11t.spice and tests/cases/sizes_cell11t.json;" in text
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["nocell", "--rows", 8, "--cols", 8], "no array of 'nocell'"),
+    (["cell11t", "--rows", 16, "--cols", 8], "16 rows by 8 columns is not built"),
+    (["cell11t", "--rows", 8, "--cols", 4], "8 rows by 4 columns is not built"),
+    (["cell11t", "--rows", "eight", "--cols", 8], "invalid int value"),
+    (["cell11t", "--rows", 8, "--cols", 8, "--header"], "unrecognized arguments: --header"),
+])
+def test_array_refusals_leave_the_gds_alone(tmp_path, arguments, message):
+    out = tmp_path / "core8x8.gds"
+    out.write_bytes(b"earlier layout")
+    done = blemra("array", *arguments, "-o", out)
+    assert one_error_line(done) and message in done.stderr, done.stderr
+    assert out.read_bytes() == b"earlier layout"
+    assert not (tmp_path / "spice").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["width_um"].update(M9=0.505), "not a multiple of 10 nm"),
+    (lambda data: data.update(cell="nocell"), "not 'cell11t'"),
+])
+def test_array_bad_sizes_leave_the_gds_alone(tmp_path, sizes, change, message):
+    out = tmp_path / "core8x8.gds"
+    out.write_bytes(b"earlier layout")
+    done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "--sizes", sizes(change), "-o", out)
+    assert one_error_line(done) and message in done.stderr, done.stderr
+    assert out.read_bytes() == b"earlier layout"
+
+
+def test_array_garbled_sizes(tmp_path):
+    out = tmp_path / "core8x8.gds"
+    out.write_bytes(b"earlier layout")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "cell11t", "width_um": ')
+    done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "--sizes", garbled, "-o", out)
+    assert one_error_line(done) and "not valid JSON" in done.stderr
+    assert out.read_bytes() == b"earlier layout"

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = 8
@@ -42,14 +43,21 @@ def same_geometry(first, second):
     return all((first[key][0] ^ second[key][0]).is_empty() and first[key][1] == second[key][1] for key in first)
 
 
-def test_eight_generator_runs_at_once(tmp_path):
+COMMANDS = {
+    "cell11t": ["cell", "cell11t", "--sizes", "tests/cases/sizes_cell11t.json", "-o", "build/cell11t.gds"],
+    "core8x8": ["array", "cell11t", "--rows", "8", "--cols", "8", "--sizes", "tests/cases/sizes_cell11t.json",
+                "-o", "build/core8x8.gds"],
+}
+
+
+@pytest.mark.parametrize("name", COMMANDS)
+def test_eight_generator_runs_at_once(tmp_path, name):
     # The runs start together, so that the kit registers its PCell library in all of them at the same time.
     copies = [tmp_path / f"copy{index}" for index in range(RUNS)]
     runs = []
     for copy in copies:
         copy_tree(copy)
-        command = [sys.executable, "-m", "blemra", "cell", "cell11t", "--sizes", "tests/cases/sizes_cell11t.json",
-                   "-o", "build/cell11t.gds"]
+        command = [sys.executable, "-m", "blemra", *COMMANDS[name]]
         runs.append(subprocess.Popen(command, cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),
                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
     results = [run.communicate(timeout=600) for run in runs]
@@ -58,7 +66,7 @@ def test_eight_generator_runs_at_once(tmp_path):
               if run.returncode != 0]
     assert not failed, "\n".join(failed)
 
-    layouts = [geometry(copy / "build" / "cell11t.gds") for copy in copies]
+    layouts = [geometry(copy / "build" / f"{name}.gds") for copy in copies]
     assert layouts[0], "the first layout holds no shapes"
     differing = [index for index in range(1, RUNS) if not same_geometry(layouts[0], layouts[index])]
     assert not differing, f"runs {differing} drew other geometry than run 0"

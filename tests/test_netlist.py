@@ -68,3 +68,34 @@ def test_leftover_placeholder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist, "TEMPLATES", tmp_path)
     with pytest.raises(sizes.SizesError, match="still holds"):
         netlist.render("cell11t", sizes.load(FIRST, "cell11t"))
+
+
+# ARRAYS
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("Xr")]
+
+
+def test_core_places_every_cell_on_its_row_and_column_buses(tmp_path):
+    out = netlist.write_array("cell11t", FIRST, 8, 8, "core8x8", tmp_path / "core8x8.spice")
+    text = out.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("* core8x8") and "Typed out by blemra/netlist.py" in lines[1]
+    header = next(line for line in lines if line.startswith(".subckt core8x8")).split()[2:]
+    assert header == netlist.array_ports(8, 8) and len(header) == 42
+    assert header[:2] == ["WL[7]", "WL[6]"] and header[-2:] == ["VDDA", "VSS"]
+
+    placed = instances(text)
+    assert len(placed) == 64
+    by_name = {fields[0]: fields[1:] for fields in placed}
+    # cell11t's ports are WL BL BLB RWL RBL VDDA VSS
+    assert by_name["Xr2c5"] == ["WL[2]", "BL[5]", "BLB[5]", "RWL[2]", "RBL[5]", "VDDA", "VSS", "cell11t"]
+    assert by_name["Xr5c2"] == ["WL[5]", "BL[2]", "BLB[2]", "RWL[5]", "RBL[2]", "VDDA", "VSS", "cell11t"]
+    # the cell subcircuit comes with the array, once, with its widths
+    assert text.count(".subckt cell11t ") == 1 and len(devices(text)) == 11
+
+
+def test_array_refuses_a_template_with_other_ports(tmp_path, monkeypatch):
+    (tmp_path / "cell11t.spice").write_text("* t\n.subckt cell11t WL BL RWL RBL VDDA VSS\n.ends cell11t\n")
+    monkeypatch.setattr(netlist, "TEMPLATES", tmp_path)
+    with pytest.raises(sizes.SizesError, match="has ports"):
+        netlist.render_array("cell11t", sizes.load(FIRST, "cell11t"), 8, 8, "core8x8")

@@ -10,6 +10,7 @@ import pytest
 from blemra import tech
 from blemra.cli import kit_environment
 from blemra.prim import CrossPair, MosStack, Strap, TapRing
+from blemra.prim.tapring import ring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -81,6 +82,42 @@ def test_tap_contacts_keep_their_rules():
             assert abs(x / tech.GRID - round(x / tech.GRID)) < 1e-6
     assert len(TapRing("p", 0.0, 0.64, 0.0).contacts()) == 2
     assert len(TapRing("p", 0.0, 0.63, 0.0).contacts()) == 1
+
+
+def test_abutting_taps_keep_cnt_b_across_the_side():
+    for length in (0.64, 1.40, 4.51, 4.52):
+        left = TapRing("p", 0.0, length, 0.0, abutting=True).contacts()
+        right = [x + length for x in left]
+        assert right[0] - left[-1] >= tech.CNT_SIZE + tech.CNT_SPACE - 1e-9, length
+        assert left[0] - tech.CNT_SIZE / 2 >= tech.CNT_SPACE / 2 - 1e-9
+    # without abutting, the ends keep only Cnt.c, which fails Cnt.b against a neighbour's tap
+    plain = TapRing("p", 0.0, 4.51, 0.0).contacts()
+    assert (plain[0] + 4.51) - plain[-1] < tech.CNT_SIZE + tech.CNT_SPACE
+
+
+def test_closed_ring_has_one_hole_and_its_implant():
+    for kind, implant in (("p", tech.PSD), ("n", tech.NWELL)):
+        cell = fresh()
+        ring(cell, kind, 0, 0, 5, 4)
+        activ = region(cell, tech.ACTIV)
+        assert activ.count() == 1 and list(activ.each())[0].holes() == 1
+        assert activ.bbox() == db.DBox(-0.15, -0.15, 5.15, 4.15).to_itype(tech.DBU)
+        assert (region(cell, tech.METAL1) ^ activ).is_empty()
+        grown = region(cell, implant).bbox()
+        grow = tech.PSD_PACT_ENCLOSURE if kind == "p" else tech.NW_TIE_ENCLOSURE
+        assert grown.left == round((-0.15 - grow) / tech.DBU)
+        contacts = region(cell, tech.CONT)
+        assert contacts.count() > 20 and (contacts - activ).is_empty()
+        assert contacts.space_check(round(tech.CNT_SPACE / tech.DBU)).is_empty()
+
+
+def test_bad_rings():
+    with pytest.raises(ValueError, match="kind"):
+        ring(fresh(), "x", 0, 0, 5, 5)
+    with pytest.raises(ValueError, match="at least"):
+        ring(fresh(), "p", 0, 0, 5, 5, width=0.29)
+    with pytest.raises(ValueError, match="no room"):
+        ring(fresh(), "p", 0, 0, 0.5, 5)
 
 
 def test_tap_kinds_draw_their_implant_and_well():

@@ -176,9 +176,9 @@ class Tiler:
         low, high = -self.margin, self.total_height + self.margin
         for net, left in STRAPS.items():
             draw.box(strap, tech.METAL3, left, low, left + STRAP_WIDTH, high)
-        # the VSS strap meets the guard ring at both ends
+        # the VSS strap meets the guard ring at both ends, on a Metal2 pad lying along the ring
         for y in (-RING_GAP - RING_WIDTH / 2, self.total_height + RING_GAP + RING_WIDTH / 2):
-            draw.stack_centred(strap, STRAPS["VSS"] + STRAP_WIDTH / 2, y)
+            draw.stack_centred(strap, STRAPS["VSS"] + STRAP_WIDTH / 2, y, pad_width=0.48, pad_height=RING_WIDTH)
 
     def draw_edge(self, edge, side, lines, rails):
         """Between the outer strap column and the far side of the ring: the VSS rails run into the ring, and on

@@ -1,0 +1,51 @@
+# arr8x8
+
+arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core, core8x8, is drawn and signed off as a cell of its own. The column periphery, the supply switch and the assembled tile come later and are listed under `blemra:tile` in signoff/pending.
+
+## core8x8
+
+`blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` draws the core with the Tiler (blemra/prim/tiler.py) and writes its netlist to build/spice/core8x8.spice. The netlist is typed out by blemra/netlist.py from the hand-written cell11t template, so it shares no code with the layout generators. Each of the 64 cells is an instance of the cell11t layout, and LVS compares all 704 devices against the schematic with their sizes.
+
+### Floorplan
+
+Row 0 is at the bottom and column 0 at the left. Even rows are placed as the cell is drawn, and odd rows are mirrored about their top edge, so that each pair of neighbouring rows shares one rail and the tap under it. The VSS rails lie at y = 0, 2h, 4h, 6h and 8h (h is the cell height) and the VDDA rails at h, 3h, 5h and 7h. With an even row count both outer rails are VSS, so the top and bottom rows need no edge cell.
+
+A strap column stands at each side of the array and after column 3:
+
+| columns, left to right | width |
+|---|---|
+| strap column, columns 0 to 3, strap column, columns 4 to 7, strap column | 3 x 1.40 um + 8 x cell width |
+
+Each strap column is 1.40 um wide and contains:
+
+- the Metal1 rails and the Metal2 wordlines, which continue through it at the same heights as in the cell;
+- a P+ substrate tie under every VSS rail, which abuts the cells' ties on both sides;
+- an N+ well tie in an n-well of its own under every VDDA rail, kept NW.d from the N+ diffusion that a neighbouring cell holds at its side;
+- two vertical Metal3 straps 0.40 um wide (VSS at 0.15 um and VDDA at 0.85 um from the column's left side) with a Via1 and Via2 stack onto every rail of their own net.
+
+Both straps run from the outer side of the guard ring at the bottom to its outer side at the top, and the VSS strap is stacked onto the ring at both ends. Each strap is one unbroken Metal3 shape.
+
+The guard ring is a closed P+ tap ring, 0.30 um of Activ with contacts and Metal1 all round, 0.60 um outside the rows and strap columns. The gap keeps pSD.b between the ring's implant and that of the outer VSS ties, and M2.b between the ring's via pads and those of the outer rails. An edge cell on each side runs the VSS rails into the ring. The left edge cell also carries the wordlines across the ring to its outer side, and the bitlines run down over the bottom ring to its outer side, where the column periphery of arr8x8 will connect.
+
+### Ports
+
+| port | direction | layer | where |
+|---|---|---|---|
+| WL[7:0] | input | Metal2 | horizontal through each row, out across the left side of the ring |
+| RWL[7:0] | input | Metal2 | as WL |
+| BL[7:0], BLB[7:0] | inout | Metal3 | vertical through each column, out across the bottom of the ring |
+| RBL[7:0] | output | Metal3 | as BL |
+| VDDA | supply | Metal3 | the three VDDA straps, out across the bottom and top of the ring |
+| VSS | ground | Metal1, Metal3 | the guard ring, the row rails and the three VSS straps |
+
+The labels NAME[i] are placed in the top cell, on row i's wordline in column 0 and on column i's bitline in row 0.
+
+### Size
+
+At the hand-set first sizes the cell pitch is 4.51 um by 4.265 um. The rows and strap columns take 40.28 um by 34.12 um (1374.4 um2, 21.5 um2 per bit). With the guard ring and its implant the core is 42.14 um by 35.98 um, 1516.2 um2 or 23.7 um2 per bit; signoff reports it as core8x8.area_um2 in `signoff run signoff/sram11t.toml`. The strap columns add 10.4% to the width, and the ring adds 0.93 um on each side.
+
+### Sign-off
+
+`signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 450.5 fF of wiring capacitance, 36 fF more than 64 times the lone cell's 6.47 fF, for the straps, the ring and the rails and wordlines in the strap columns.
+
+Signoff runs drc, lvs and pex on all cells at once. With core8x8 they took 5 s, 1 s and 1 s, and the three checks together 5.0 to 5.2 s of wall time in three runs of `signoff run signoff/sram11t.toml --only drc,lvs,pex`. The same runs with core8x8 taken out of the configuration took 4.2 to 5.2 s, so the core adds less than a second to CI.
