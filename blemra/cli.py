@@ -60,16 +60,21 @@ def draw_cell(cell, sizes_path, out, rows=None, cols=None):
         raise SystemExit(message if message.startswith("error:") else f"error: the layout generator failed:\n{message}")
 
 
-def command_cell(arguments):
-    out = Path(arguments.output)
+def checked_inputs(output, sizes_path, cell):
+    """The output path, once it names a GDS file and the sizes file loads; nothing is written before."""
+    out = Path(output)
     if out.suffix.lower() != ".gds":
         raise SystemExit(f"error: the output must be a .gds file, not {out}")
     try:
-        sizes.load(arguments.sizes, arguments.cell)
+        sizes.load(sizes_path, cell)
     except sizes.SizesError as error:
         raise SystemExit(f"error: {error}")
-
     out.parent.mkdir(parents=True, exist_ok=True)
+    return out
+
+
+def command_cell(arguments):
+    out = checked_inputs(arguments.output, arguments.sizes, arguments.cell)
     spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{arguments.cell}.spice"
     draw_cell(arguments.cell, arguments.sizes, out)
     netlist.write(arguments.cell, arguments.sizes, spice)
@@ -80,17 +85,10 @@ def command_array(arguments):
     refused = array.supported(arguments.cell, arguments.rows, arguments.cols)
     if refused:
         raise SystemExit(f"error: {refused}")
-    out = Path(arguments.output)
-    if out.suffix.lower() != ".gds":
-        raise SystemExit(f"error: the output must be a .gds file, not {out}")
     sizes_path = arguments.sizes or ROOT / "tests" / "cases" / f"sizes_{arguments.cell}.json"
-    try:
-        sizes.load(sizes_path, arguments.cell)
-    except sizes.SizesError as error:
-        raise SystemExit(f"error: {error}")
+    out = checked_inputs(arguments.output, sizes_path, arguments.cell)
 
     name = array.name(arguments.rows, arguments.cols)
-    out.parent.mkdir(parents=True, exist_ok=True)
     spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{name}.spice"
     draw_cell(arguments.cell, sizes_path, out, arguments.rows, arguments.cols)
     netlist.write_array(arguments.cell, sizes_path, arguments.rows, arguments.cols, name, spice)

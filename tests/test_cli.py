@@ -135,3 +135,9 @@ def test_array_garbled_sizes(tmp_path):
     done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "--sizes", garbled, "-o", out)
     assert one_error_line(done) and "not valid JSON" in done.stderr
     assert out.read_bytes() == b"earlier layout"
+
+
+def test_array_output_must_be_gds(tmp_path):
+    done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "-o", tmp_path / "core8x8.oas")
+    assert one_error_line(done) and ".gds" in done.stderr
+    assert not list(tmp_path.iterdir())
