@@ -17,7 +17,7 @@ Q, QB, N, G8 and G9 are labelled on Metal1, so benches can probe them on the ext
 
 ## Floorplan
 
-The devices stand in three rows between the VSS rail (y = 0) and the VDDA rail (y = pitch height). Each rail is centred on the cell's edge and carries a tap under it (a P+ substrate tie under VSS, an N+ well tie under VDDA), so a neighbour mirrored about that edge shares the rail and its tap. The substrate tie runs the cell's whole width, and its contacts keep half of Cnt.b from the left and right sides, so that the ties of two cells side by side are Cnt.b apart. With Cnt.c alone at the sides, the kit's deck found 54 Cnt.b errors when cells first met in core8x8.
+The devices stand in three rows between the VSS rail (y = 0) and the VDDA rail (y = pitch height). Each rail is centred on the cell's edge and carries a tap under it (a P+ substrate tie under VSS, an N+ well tie under VDDA), so a neighbour mirrored about that edge shares the rail and its tap. The substrate tie runs the cell's whole width, and its contacts keep half of Cnt.b from the left and right sides, so that the ties of two cells side by side are Cnt.b apart. With Cnt.c alone at the sides, the kit's deck found 54 Cnt.b errors between the ties of neighbouring cells and strap columns in the first core8x8.
 
 | row | left to right |
 |---|---|
