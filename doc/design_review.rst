@@ -332,7 +332,9 @@ R4 belong to the read bench of the tile and are still open.
        PCells at 13 widths up to 2.0 um.
        ``JOBS=4 benches/studies/layout_sizes.sh`` (ten random sets over the
        whole range with seed 23, and the four cases) passed signoff's drc
-       and lvs on all fourteen sets. The study is not part of CI.
+       and lvs on all fourteen sets. It now draws core8x8 at each set as
+       well, and after the tie contacts moved for core8x8 all fourteen sets
+       passed drc and lvs on both cells. The study is not part of CI.
 
 Studies
 -------

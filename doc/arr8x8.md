@@ -48,4 +48,6 @@ At the hand-set first sizes the cell pitch is 4.51 um by 4.265 um. The rows and 
 
 `signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 450.5 fF of wiring capacitance, 36 fF more than 64 times the lone cell's 6.47 fF, for the straps, the ring and the rails and wordlines in the strap columns.
 
+The strap column and ring do not depend on the widths, so the core follows the cell's pitch. benches/studies/layout_sizes.sh draws core8x8 at the fourteen width sets of the layout study (from 0.15 to 2.0 um) and runs drc and lvs on each. All fourteen passed, with cores from 1519.6 to 2746.7 um2. The study is not part of CI.
+
 Signoff runs drc, lvs and pex on all cells at once. With core8x8 they took 5 s, 1 s and 1 s, and the three checks together 5.0 to 5.2 s of wall time in three runs of `signoff run signoff/sram11t.toml --only drc,lvs,pex`. The same runs with core8x8 taken out of the configuration took 4.2 to 5.2 s, so the core adds less than a second to CI.

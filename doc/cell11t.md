@@ -39,7 +39,7 @@ At the hand-set first sizes (tests/cases/sizes_cell11t.json) the pitch is 4.51 u
 
 The generator places every row and routing level from the eight widths, so a new sizes file moves the rows rather than breaking the layout. The sizes loader refuses a width outside the sizing range of 0.15 to 2.0 um, and the generator must draw a clean cell for every set inside it.
 
-`JOBS=4 benches/studies/layout_sizes.sh` draws the cell for ten random width sets over the whole range (seed 23) and for the four cases in tests/cases/layout, and runs `signoff run signoff/sram11t.toml --only drc,lvs` on each. All fourteen pass both checks. The cases are the three sets that failed M1.b in row R and a pull-up of 0.28 um that failed M1.b in row P, each before its fix.
+`JOBS=4 benches/studies/layout_sizes.sh` draws the cell and core8x8 for ten random width sets over the whole range (seed 23) and for the four cases in tests/cases/layout, and runs `signoff run signoff/sram11t.toml --only drc,lvs` on each. All fourteen pass both checks on both cells (run with JOBS=8 after the tie contacts moved, 2 min 42 s). The cases are the three sets that failed M1.b in row R and a pull-up of 0.28 um that failed M1.b in row P, each before its fix.
 
 ## Benches
 
