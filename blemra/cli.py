@@ -14,6 +14,7 @@ from blemra.cells import NAMES
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff", "sram11t.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SIZES = ROOT / "tests" / "cases" / "sizes_cell11t.json"
 
 
 def kit_klayout():
@@ -158,6 +159,42 @@ def command_bench(arguments):
     return subprocess.run(command, cwd=ROOT).returncode
 
 
+def command_size(arguments):
+    from blemra.size import study
+
+    if arguments.cell != study.CELL:
+        raise SystemExit(f"error: blemra size sizes {study.CELL} only, not {arguments.cell}")
+    processes = [name.strip() for name in arguments.corners.split(",")]
+    wrong = [name for name in processes if name not in PROCESSES]
+    if wrong or len(set(processes)) != len(processes):
+        raise SystemExit(f"error: --corners takes distinct process corners from {','.join(PROCESSES)}, "
+                         f"not {arguments.corners}")
+    try:
+        temps = [int(value) for value in arguments.temps.split(",")]
+    except ValueError:
+        raise SystemExit(f"error: --temps takes whole degrees C separated by commas, not {arguments.temps}")
+    if len(set(temps)) != len(temps):
+        raise SystemExit(f"error: --temps names a temperature twice: {arguments.temps}")
+    for name, value, least in (("--trials", arguments.trials, 1), ("--seed", arguments.seed, 0),
+                               ("--jobs", arguments.jobs, 1)):
+        if value < least:
+            raise SystemExit(f"error: {name} must be at least {least}, not {value}")
+    out = Path(arguments.out)
+    if out.suffix != ".json":
+        raise SystemExit(f"error: the sizes file must be a .json file, not {out}")
+
+    command = (f"blemra size {arguments.cell} --corners {','.join(processes)} "
+               f"--temps {','.join(map(str, temps))} --trials {arguments.trials} --seed {arguments.seed}")
+    if out.resolve() != SIZES.resolve():
+        command += f" --out {arguments.out}"
+    settings = study.Settings(processes, temps, arguments.trials, arguments.seed, out, arguments.jobs, command)
+    try:
+        written = study.main(settings)
+    except study.SizeError as error:
+        raise SystemExit(f"error: {error}")
+    print(f"wrote {written}")
+
+
 def parser():
     top = Parser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -186,10 +223,26 @@ def parser():
     bench.add_argument("--vdd", type=float, help="supply in V (default: the corner's, or the one its rows set)")
     bench.add_argument("--config", type=Path, default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
     bench.set_defaults(run=command_bench)
+
+    size = commands.add_parser("size", help="size a cell by an Optuna study over batch ngspice")
+    size.add_argument("cell", help="cell to size (cell11t)")
+    size.add_argument("--corners", required=True, help="process corners, such as tt,ss,ff,sf,fs")
+    size.add_argument("--temps", required=True, help="temperatures in C, such as -40,27,125")
+    size.add_argument("--trials", required=True, type=int, help="complete trials to reach")
+    size.add_argument("--seed", required=True, type=int, help="sampler seed")
+    size.add_argument("--out", default=str(SIZES.relative_to(ROOT)), help="sizes file to write")
+    size.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time (default nproc)")
+    size.set_defaults(run=command_size)
     return top
 
 
 def main(argv=None):
+    # argparse reads "-40,27,125" as an option, so a value after --temps is joined to it
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index, value in enumerate(argv[:-1]):
+        if value == "--temps":
+            argv[index:index + 2] = [f"--temps={argv[index + 1]}"]
+            break
     arguments = parser().parse_args(argv)
     return arguments.run(arguments) or 0
 

@@ -104,3 +104,9 @@ def footprint(width, gate_length=0.13):
         "pads": ((0.0, PAD), (round(length - PAD, 3), length)),
         "metal": (round(middle - metal / 2, 3), round(middle + metal / 2, 3)),  # Metal1 of a column, low to high
     }
+
+# READ BITLINE
+# Metal3 RBL of the core with its crossings and neighbours: 6.19 fF over core8x8's 35.92 um from ring to ring at
+# the first sizes, from `signoff extract signoff/sram11t.toml core8x8`. The sizing column carries this per um
+# until the extracted tile gives its own.
+RBL_WIRE_AF_PER_UM = 172
