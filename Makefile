@@ -5,7 +5,7 @@ BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
 SIZES := tests/cases/sizes_cell11t.json
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff clean
+.PHONY: all layouts test unit signoff size clean
 
 all: $(VENV)/installed layouts
 
@@ -23,6 +23,11 @@ build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 
 build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds
+
+# SIZING
+# the full study, outside CI; it rewrites the committed sizes file
+size: $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PY) -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7
 
 # TESTS AND SIGN-OFF
 test: unit signoff
