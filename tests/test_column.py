@@ -75,12 +75,15 @@ def test_errors_in_each_sense(tmp_path, sink_q0, sink_q1, errors):
 
 # LIMITS
 
-def test_dout_inside_the_guard_band(tmp_path):
-    # 16 uA puts DOUT at about 89 % of the window, after the guard sample and before RWL falls
-    figures = run_stand_in(tmp_path, isink="16u")
-    assert 0.85 * WINDOW_PS < figures["dout_ps"] < WINDOW_PS
+@pytest.mark.parametrize("current, earliest, latest, guard_errors", [
+    ("18u", 0.7, 0.85, 0),  # DOUT falls at about 79 % of the window, before the guard sample
+    ("16u", 0.85, 1, 1),  # about 89 %, after the guard sample and before RWL falls
+])
+def test_guard_band(tmp_path, current, earliest, latest, guard_errors):
+    figures = run_stand_in(tmp_path, isink=current)
+    assert earliest * WINDOW_PS < figures["dout_ps"] < latest * WINDOW_PS
     assert figures["dout_errors"] == 0
-    assert figures["dout_errors_guard"] == 1
+    assert figures["dout_errors_guard"] == guard_errors
 
 
 def test_dout_after_the_window(tmp_path):
