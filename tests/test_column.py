@@ -10,8 +10,6 @@ STAND_IN = ROOT / "tests" / "cases" / "column" / "sink.spice"
 ROWS = 8
 WINDOW_PS = 5000  # the deck's read window
 FIGURES = {"rbl_100mv_ps", "dout_ps", "dout_errors", "dout_errors_guard", "rbl_dip_mv"}
-
-
 STAND_IN_PARAMS = {"rbl_wire": "20f", "crbl_cell": "10f", "isink": "100u", "sink_q0": 1, "sink_q1": 0, "late": "1p"}
 
 
