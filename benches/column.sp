@@ -76,8 +76,9 @@ Vrwl_other RWL_OTHER 0 pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
 
 * PRECHARGE
 * Released 0.1 ns before each RWL rise and applied again 0.1 ns after its fall. Releasing it lifts RBL
-* some 50 mV above VDD through the pmos overlap, and the keeper hardly pulls it back, so the swing and
-* the dip are taken from RBL's level at the RWL rise.
+* some 50 mV above VDD through the pmos overlap, and the keeper hardly pulls it back. The swing and the
+* dip are therefore taken from the lower of VDD and RBL's level at the RWL rise, so the lift never counts
+* as swing.
 Vpre_n PRE_N 0 pwl(0 0 {first_read - 0.1n - edge} 0 {first_read - 0.1n} {vdd}
 + {first_read + read_window + 0.1n} {vdd} {first_read + read_window + 0.1n + edge} 0
 + {second_read - 0.1n - edge} 0 {second_read - 0.1n} {vdd})
@@ -144,7 +145,11 @@ end
 
 * READ 0 OF COLUMN A
 * A crossing after RWL has fallen is not part of the read.
-let rbl_a_target = rbl_a_start - swing
+let rbl_a_level = rbl_a_start
+if rbl_a_level > supply
+  let rbl_a_level = supply
+end
+let rbl_a_target = rbl_a_level - swing
 let rbl_a_cross = -1
 let dout_a_fall = -1
 meas tran rbl_a_cross when v(rbl_a)=$&rbl_a_target fall=1 from=$&rwl_on to=$&rwl_off
@@ -187,7 +192,14 @@ else
 end
 echo "dout_errors = $&dout_errors"
 echo "dout_errors_guard = $&dout_errors_guard"
-let rbl_dip_mv = (rbl_b_start - rbl_b_low) * 1e3
+let rbl_b_level = rbl_b_start
+if rbl_b_level > supply
+  let rbl_b_level = supply
+end
+let rbl_dip_mv = (rbl_b_level - rbl_b_low) * 1e3
+if rbl_dip_mv < 0
+  let rbl_dip_mv = 0
+end
 echo "rbl_dip_mv = $&rbl_dip_mv"
 .endc
 

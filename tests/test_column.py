@@ -60,8 +60,9 @@ def test_errors_in_each_sense(tmp_path, sink_q0, sink_q1, errors):
     assert figures["dout_errors"] == errors
     assert figures["dout_errors_guard"] == errors
     if sink_q0:
-        # 100 fF and 100 uA, with the periphery's own capacitance on top
-        assert figures["rbl_100mv_ps"] == pytest.approx(104.5, rel=0.02)
+        # 100 fF and 100 uA, with the periphery's own capacitance on top; the swing counts from VDD, so the
+        # 7 mV that releasing the precharge lifts RBL above it adds about 7 ps
+        assert figures["rbl_100mv_ps"] == pytest.approx(111.9, rel=0.02)
     else:
         assert "rbl_100mv_ps" not in figures
         assert "dout_ps" not in figures

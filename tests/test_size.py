@@ -344,3 +344,18 @@ def test_short_study_on_ngspice(tmp_path):
     assert data["mismatch"]["tt_27"]["snm.read_snm_mv"]["samples"] == 40
     assert set(data["faults"]) == {"q_short_n", "pullup_wide"}
     assert all(judged["judged"] for name, judged in data["rows"].items())
+
+
+# RBL WIRE AGAINST THE EXTRACTED CORE
+
+def test_rbl_wire_within_ten_percent_of_the_extracted_core():
+    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "core8x8"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    extracted = (ROOT / "build" / "extracted" / "core8x8.spice").read_text()
+    expected = evaluation.rbl_wire(sizes.load(ROOT / "tests" / "cases" / "sizes_cell11t.json", "cell11t")["width_um"])
+    for column in range(8):
+        net = f"RBL[{column}]"
+        total = sum(float(fields[3]) for fields in map(str.split, extracted.splitlines())
+                    if len(fields) == 4 and fields[0].startswith("C") and net in fields[1:3])
+        assert total == pytest.approx(expected, rel=0.10), (net, total, expected)

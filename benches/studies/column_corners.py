@@ -11,18 +11,17 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import deck  # noqa: E402
 from blemra import netlist, sizes  # noqa: E402
+from blemra.size.study import FIRST_SIZES  # noqa: E402
 
 DECK = ROOT / "benches" / "column.sp"
-SIZES = ROOT / "tests" / "cases" / "sizes_cell11t.json"
 CORNERS = (("ss", -40), ("tt", 27), ("ff", 125))
 WIDER = {"M10": 0.5, "M9": 0.8, "M11": 0.3}  # the architecture's 767 ps row
 FIGURES = ("rbl_100mv_ps", "dout_ps", "dout_errors", "dout_errors_guard", "rbl_dip_mv")
 
 
 def cells_files(out):
-    first = json.loads(SIZES.read_text())
-    wider = json.loads(SIZES.read_text())
-    wider["width_um"].update(WIDER)
+    first = {"cell": "cell11t", "length_um": 0.13, "width_um": dict(FIRST_SIZES)}
+    wider = {"cell": "cell11t", "length_um": 0.13, "width_um": dict(FIRST_SIZES, **WIDER)}
     files = {}
     for name, data in (("first", first), ("wider", wider)):
         path = out / f"cell11t_{name}.spice"

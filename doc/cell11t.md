@@ -50,7 +50,7 @@ The benches are ngspice decks in benches/ that signoff runs on the extracted cel
 - **drv** bisects VDDA on a 5 mV grid in one ngspice run, with BL and BLB at opposite full levels and RBL at 1.2 V, as the sleeping tile holds them. Each trial cuts the latch open at Q: one copy of the cell has Q forced and gives QB = f(Q), and a second copy has QB forced to that value and gives Q = g(f(Q)). Both states exist when g(f(x)) - x falls more than 1 mV below zero and later rises more than 1 mV above it. drv_mv is the lowest grid point at which both states remain, for the worse polarity, so the true figure lies up to 5 mV lower.
 - **leak** runs six cells in one transient, one for each state (Q = 0, Q = 1, and the state a read 0 leaves) and each bitline polarity. Each state is written, and for the read-0 cells read, at 1.2 V. VDDA then falls to {vdd}, which the hold_leakage row sets to 0.6 V, while the periphery stays at a fixed 1.2 V. BL and BLB sit at opposite full levels and RBL stays precharged. Each cell's figure is the current that its sources deliver, averaged from 50 to 50.5 us. The wait is long because the falling VDDA couples G8 about 75 mV below ground, and G8 recovers by leakage alone. hold_leak_na is the worst state, each state taking its worse polarity. The run takes about 4 minutes.
 - **disturb** runs two cells, one reading 0, being written to 1 and reading 1, the other the mirror sequence. RWL stays low during the write, so G8 and G9 enter the second read holding the first data. Each RBL is precharged by a kit pmos (1/0.13 um) and carries 17 fF. flips counts the cells that end the second read with their data lost, and disturb_margin_mv is the smallest Q - QB, in the sense of the written data, from the second RWL rise to the end of the run.
-- **column** (benches/column.sp) is the sizing copy of the read bench, which `blemra size` runs until arr8x8 and its read bench exist. It holds two 8-row columns of cell11t on one selected row. Each column has a 1/0.13 um precharge pmos, a skewed sense inverter (1.2 and 0.15 um) driving SENSE, a 0.15/2 um keeper gated by SENSE and an output inverter to DOUT with 5 fF, all fed from {vdd}. RBL carries the junctions of its eight cells, the periphery and rbl_wire, which the runner must set with `.param rbl_wire=...` because the deck has no default. Column A reads 1, is rewritten to 0 and reads 0 while the other rows hold 1, the slowest read 0 (DR3). Column B runs the mirror history while the other rows hold the state a read 0 leaves (R4). Every RWL pulse lasts the 5 ns read window. The deck prints rbl_100mv_ps (RWL at half supply to RBL 100 mV below its level at that moment), dout_ps (to DOUT falling through half supply), rbl_dip_mv (column B's largest drop below its level at the RWL rise) and two error counts. dout_errors samples DOUT as RWL falls, and dout_errors_guard at 85 % of the window. A read 0 that starts with DOUT already low counts as an error. The two times are left out when they do not happen within the window, and a run in which the RWL pulse or a sample cannot be measured exits with status 1 and prints nothing.
+- **column** (benches/column.sp) is the sizing copy of the read bench, which `blemra size` runs until arr8x8 and its read bench exist. It holds two 8-row columns of cell11t on one selected row. Each column has a 1/0.13 um precharge pmos, a skewed sense inverter (1.2 and 0.15 um) driving SENSE, a 0.15/2 um keeper gated by SENSE and an output inverter to DOUT with 5 fF, all fed from {vdd}. RBL carries the junctions of its eight cells, the periphery and rbl_wire, which the runner must set with `.param rbl_wire=...` because the deck has no default. Column A reads 1, is rewritten to 0 and reads 0 while the other rows hold 1, the slowest read 0 (DR3). Column B runs the mirror history while the other rows hold the state a read 0 leaves (R4). Every RWL pulse lasts the 5 ns read window. The deck prints rbl_100mv_ps (RWL at half supply to RBL 100 mV below the precharge level), dout_ps (to DOUT falling through half supply), rbl_dip_mv (column B's largest drop below the precharge level, or 0) and two error counts. The precharge level is the lower of VDD and RBL at the RWL rise. dout_errors samples DOUT as RWL falls, and dout_errors_guard at 85 % of the window. A read 0 that starts with DOUT already low counts as an error. The two times are left out when they do not happen within the window, and a run in which the RWL pulse or a sample cannot be measured exits with status 1 and prints nothing.
 
 ## Figures
 
@@ -80,11 +80,11 @@ The column deck is not part of the sign-off configuration. `.venv/bin/python ben
 
 | sizes | corner | rbl_100mv_ps | dout_ps | dout_errors | dout_errors_guard | rbl_dip_mv |
 |---|---|---|---|---|---|---|
-| first | ss_m40 | 784.9 | 4276.6 | 0 | 1 | 71.9 |
-| first | tt_27 | 218.0 | 833.8 | 0 | 0 | 75.6 |
-| first | ff_125 | 97.1 | 378.4 | 0 | 0 | 93.2 |
-| wider | ss_m40 | 480.8 | 1970.3 | 0 | 0 | 68.5 |
-| wider | tt_27 | 166.1 | 590.9 | 0 | 0 | 97.1 |
-| wider | ff_125 | 82.7 | 309.2 | 0 | 0 | 136.3 |
+| first | ss_m40 | 1068.2 | 4276.6 | 0 | 1 | 13.3 |
+| first | tt_27 | 270.7 | 833.8 | 0 | 0 | 15.5 |
+| first | ff_125 | 117.4 | 378.4 | 0 | 0 | 38.4 |
+| wider | ss_m40 | 609.1 | 1970.3 | 0 | 0 | 10.1 |
+| wider | tt_27 | 200.2 | 590.9 | 0 | 0 | 37.1 |
+| wider | ff_125 | 97.8 | 309.2 | 0 | 0 | 81.2 |
 
-Releasing the precharge lifts RBL by about 50 mV through the pmos overlap, the rising RWL adds some 10 mV through M11, and the keeper hardly pulls either back, so RBL stands 55 to 61 mV above VDD at the RWL half-supply point in every one of these runs. Both RBL figures count from that level. At rbl_100mv_ps RBL is therefore only about 40 mV below VDD, and rbl_dip_mv holds the lift as well, since column B's lowest point lies 10 to 81 mV below VDD. With `--rbl-wire 17f` the deck gives 1152 ps at ss_m40 on the first sizes (DOUT does not fall within the window, so dout_errors is 1) and 671 ps on the wider set. benches/studies/read_column_mismatch.sp gives 1389 and 767 ps on that load, because it measures to a fixed 1.1 V, and about 1150 ps on the first sizes when its RBL is taken from the level at the RWL rise.
+Releasing the precharge lifts RBL by about 50 mV through the pmos overlap, the rising RWL adds some 10 mV through M11, and the keeper hardly pulls either back, so RBL stands 55 to 61 mV above VDD at the RWL half-supply point in every one of these runs. Both RBL figures are therefore counted from the lower of VDD and RBL's level at the RWL rise, so that the lift is never taken for swing. Counted from the level at the RWL rise instead, the first sizes read 785 ps at ss_m40, about a quarter faster. With `--rbl-wire 17f` the deck gives 1418 ps at ss_m40 on the first sizes (DOUT does not fall within the window, so dout_errors is 1) and 791 ps on the wider set, against 1389 and 767 ps from benches/studies/read_column_mismatch.sp on that load, which measures to a fixed 1.1 V. The dip of the mirror history on the first sizes at 17 fF is 19.0 mV at ff_125, against the 17 mV of the review of the first landing (R4).
