@@ -21,6 +21,18 @@ Vblb BLB 0 pwl(0 {periphery - q_level} 4n {periphery - q_level} 5n {blb_sleep})
 Vrbl RBL 0 {periphery}
 .ends tile_bias
 
+* TIME STEP
+* Vticks drives nothing. Its corners every 0.1 ns are breakpoints, so the step
+* stays at or under 0.1 ns through the write, the read and the VDDA fall. A
+* coarser step there moves the G9 level that the read leaves.
+Vticks ticks 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0
++ 1n 0 1.1n 0 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0
++ 2n 0 2.1n 0 2.2n 0 2.3n 0 2.4n 0 2.5n 0 2.6n 0 2.7n 0 2.8n 0 2.9n 0
++ 3n 0 3.1n 0 3.2n 0 3.3n 0 3.4n 0 3.5n 0 3.6n 0 3.7n 0 3.8n 0 3.9n 0
++ 4n 0 4.1n 0 4.2n 0 4.3n 0 4.4n 0 4.5n 0 4.6n 0 4.7n 0 4.8n 0 4.9n 0
++ 5n 0 5.1n 0 5.2n 0 5.3n 0 5.4n 0 5.5n 0 5.6n 0 5.7n 0 5.8n 0 5.9n 0
++ 6n 0)
+
 * CELLS
 * Xdut holds the read-0 state with BL high, the worst case at the first sizes.
 Xdut WL BL BLB RWL RBL VDDA VSS cell11t
@@ -71,7 +83,10 @@ save v(xdut.q) v(xdut.g9) v(xdut.n)
 * hold from 100 us to 1 ms, on the schematic and on the extracted cell, so the
 * window starts there. Q = 1 settles later, while N discharges over about
 * 200 us, and reads up to 16% low, far under the other two states.
-tran 0.1n 50.5u 49.9u 0.1n
+* Over the wait only leakage moves the nodes, so the maximum step is 10 ns and
+* truncation-error control sets the step. benches/studies/leak_step.md
+* compares the figures with a 0.1 ns maximum step.
+tran 10n 50.5u 49.9u 10n
 
 * SOURCE CURRENTS
 echo case $sources > leak_currents.txt

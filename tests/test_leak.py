@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -91,8 +92,8 @@ def test_sum_of_delivered_currents(tmp_path):
 
 
 def test_schematic_currents_file():
-    # written by benches/leak.sp on the schematic at tt_27 with VDDA at 0.6 V; read 0 with BL high is worst,
-    # 13.6025 + 5.6798 + 10.8394 pA from VDDA, BL and RBL
+    # written by benches/leak.sp, still with its 0.1 ns maximum step, on the schematic at tt_27 with VDDA at
+    # 0.6 V; read 0 with BL high is worst, 13.6025 + 5.6798 + 10.8394 pA from VDDA, BL and RBL
     result, figures = deck.post(POST, CASES / "tt_27", vdd=RETENTION)
     assert result.returncode == 0, result.stderr
     assert figures["leak_read0_na"] == figures["hold_leak_na"] == pytest.approx(0.030122, abs=1e-6)
@@ -141,6 +142,48 @@ def test_window_outside_the_run(tmp_path):
     assert_fails(tmp_path, "every current of q0_bl_high is 0")
 
 
+# TIME STEP
+
+def seconds(token):
+    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3)
+    return float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
+
+
+def deck_statements():
+    """The bench's lines with continuations joined."""
+    statements = []
+    for line in BENCH.read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def corners(statement):
+    """The times of a pwl source's corners."""
+    points = re.findall(r"\{[^}]*\}|[^\s()]+", statement.split("pwl(", 1)[1])
+    return [seconds(time) for time in points[0::2]]
+
+
+def test_ticks_cover_the_write_and_read():
+    # The wait runs with a relaxed maximum step, so Vticks must hold the step to 0.1 ns up to the last corner
+    # of every bias source, and the saved data must hold a point before the window opens.
+    statements = deck_statements()
+    ticks = corners(next(line for line in statements if line.startswith("Vticks ")))
+    bias = [time for line in statements if line.startswith("V") and "pwl(" in line and not line.startswith("Vticks ")
+            for time in corners(line)]
+    gaps = [later - earlier for earlier, later in zip(ticks, ticks[1:])]
+    assert bias and ticks[0] == 0 and ticks[-1] >= max(bias)
+    assert max(gaps) <= 0.1e-9 + 1e-18
+
+    tran = next(line for line in statements if line.startswith("tran "))
+    _, _, start, largest = (seconds(token) for token in tran.split()[1:])
+    opens = min(seconds(time) for time in re.findall(r"from=(\S+)", BENCH.read_text()))
+    assert opens == pytest.approx(50e-6)
+    assert largest <= opens - start
+
+
 # STUB CELLS
 
 def test_hand_calculation(tmp_path):
@@ -185,7 +228,7 @@ def test_written_and_read_states(tmp_path, r_one, r_read, q1_na, read0_na):
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    """One run of the bench on the schematic, shared by the tests below because it takes minutes."""
+    """One run of the bench on the schematic, shared by the tests below."""
     return simulate(deck.schematic_cells(), tmp_path_factory.mktemp("schematic"))
 
 

@@ -48,7 +48,7 @@ The benches are ngspice decks in benches/ that signoff runs on the extracted cel
 - **snm** sweeps each storage node through a 1 mohm resistor in hold (WL = RWL = 0) and in read (RWL = RBL = VDD), and benches/snm_post.py gives each butterfly's smaller Seevinck noise margin.
 - **write** holds WL at VDD and gives each side its own DC sweep. One cell holds Q = 1 and has BL pulled down, the other holds QB = 1 and has BLB pulled down. The other bitline first rises from 0 V, which writes the 1, and then stays at VDD while the pulled bitline falls in 1 mV steps. write_margin_mv is the smaller side's highest bitline voltage at which the cell has flipped. The two sides run as separate sweeps, because when one cell flips ngspice may solve the operating point again from scratch and throw a second cell in the same sweep into either state.
 - **drv** bisects VDDA on a 5 mV grid in one ngspice run, with BL and BLB at opposite full levels and RBL at 1.2 V, as the sleeping tile holds them. Each trial cuts the latch open at Q: one copy of the cell has Q forced and gives QB = f(Q), and a second copy has QB forced to that value and gives Q = g(f(Q)). Both states exist when g(f(x)) - x falls more than 1 mV below zero and later rises more than 1 mV above it. drv_mv is the lowest grid point at which both states remain, for the worse polarity, so the true figure lies up to 5 mV lower.
-- **leak** runs six cells in one transient, one for each state (Q = 0, Q = 1, and the state a read 0 leaves) and each bitline polarity. Each state is written, and for the read-0 cells read, at 1.2 V. VDDA then falls to {vdd}, which the hold_leakage row sets to 0.6 V, while the periphery stays at a fixed 1.2 V. BL and BLB sit at opposite full levels and RBL stays precharged. Each cell's figure is the current that its sources deliver, averaged from 50 to 50.5 us. The wait is long because the falling VDDA couples G8 about 75 mV below ground, and G8 recovers by leakage alone. hold_leak_na is the worst state, each state taking its worse polarity. The run takes about 4 minutes.
+- **leak** runs six cells in one transient, one for each state (Q = 0, Q = 1, and the state a read 0 leaves) and each bitline polarity. Each state is written, and for the read-0 cells read, at 1.2 V. VDDA then falls to {vdd}, which the hold_leakage row sets to 0.6 V, while the periphery stays at a fixed 1.2 V. BL and BLB sit at opposite full levels and RBL stays precharged. Each cell's figure is the current that its sources deliver, averaged from 50 to 50.5 us. The wait is long because the falling VDDA couples G8 about 75 mV below ground, and G8 recovers by leakage alone. hold_leak_na is the worst state, each state taking its worse polarity. The wait runs with a 10 ns maximum step, and a source with no load puts a breakpoint every 0.1 ns through the write, the read and the VDDA fall. A run takes about 4 s of one core, against 5 minutes with a 0.1 ns step, and its figures agree with that run within 0.5 % at tt_27 and ff_125 (benches/studies/leak_step.md).
 - **disturb** runs two cells, one reading 0, being written to 1 and reading 1, the other the mirror sequence. RWL stays low during the write, so G8 and G9 enter the second read holding the first data. Each RBL is precharged by a kit pmos (1/0.13 um) and carries 17 fF. flips counts the cells that end the second read with their data lost, and disturb_margin_mv is the smallest Q - QB, in the sense of the written data, from the second RWL rise to the end of the run.
 
 ## Figures
