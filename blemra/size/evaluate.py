@@ -102,7 +102,8 @@ def evaluate(widths, rows, corners, study_corners, folder, workers):
     cells = folder / "cells.spice"
     cells.write_text(netlist.render("cell11t", {"length_um": 0.13, "width_um": widths}))
     params = {"column": {"rbl_wire": f"{rbl_wire(widths):.4e}"}}
-    results = run_all(jobs(rows, corners, study_corners), cells, folder / "runs", workers, params)
+    planned = jobs(rows, corners, study_corners)
+    results = run_all(planned, cells, folder / "runs", workers, params)
 
     figures, samples, errors = {}, {}, []
     for job, found, error in results:
@@ -132,7 +133,7 @@ def evaluate(widths, rows, corners, study_corners, folder, workers):
             else:
                 missing.append(corner)
         judged[row.name] = judge(row, values, missing)
-    return {"figures": figures, "mismatch": mismatch, "errors": errors, "rows": judged}
+    return {"figures": figures, "mismatch": mismatch, "errors": errors, "rows": judged, "runs": len(planned)}
 
 
 def judge(row, values, missing):

@@ -129,8 +129,10 @@ def run(settings, evaluate, faults, rows, left_out, progress=sys.stderr):
         earlier = next((old for old in done if old.params == params), None)
         if earlier is not None:
             result = {key: earlier.user_attrs[key] for key in ("rows", "figures", "mismatch", "errors")}
+            result["runs"] = 0
         else:
             result = evaluate(widths, runs / "trial")
+        trial.set_user_attr("runs", result.get("runs", 0))
         violations = [result["rows"][row.name].get("violation", 0.0) for row in rows]
         trial.set_user_attr("widths", widths)
         for key in ("rows", "figures", "mismatch", "errors"):
@@ -159,6 +161,9 @@ def run(settings, evaluate, faults, rows, left_out, progress=sys.stderr):
     area, index, trial = best
     report = faults(trial.user_attrs["widths"], runs / "faults")
     write(settings, trial, index, trials, report, rows, left_out)
+    simulated = sum(each.user_attrs.get("runs", 0) for each in trials)
+    print(f"{len(trials)} complete trials with {simulated} ngspice runs, and "
+          f"{sum(len(entry['figures']) for entry in report.values())} for the faults", file=progress, flush=True)
     shutil.rmtree(runs, ignore_errors=True)
     return settings.out
 
