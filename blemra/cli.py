@@ -160,7 +160,11 @@ def command_bench(arguments):
 
 
 def command_size(arguments):
-    from blemra.size import study
+    try:
+        from blemra.size import study
+    except ImportError as error:
+        raise SystemExit(f"error: blemra size needs {error.name}, which make installs into .venv; "
+                         "run it as .venv/bin/python -m blemra size or make size")
 
     if arguments.cell != study.CELL:
         raise SystemExit(f"error: blemra size sizes {study.CELL} only, not {arguments.cell}")

@@ -80,13 +80,13 @@ def sampler_for(seed, done):
 
 
 def open_study(settings):
-    """The study in build/size, with trials that a killed run left RUNNING or WAITING marked FAIL."""
+    """The study in build/size, with trials that a killed run left RUNNING marked FAIL."""
     settings.folder.mkdir(parents=True, exist_ok=True)
     url = f"sqlite:///{(settings.folder / settings.name).with_suffix('.db')}"
     study = optuna.create_study(study_name=settings.name, storage=url, direction="minimize", load_if_exists=True,
                                 sampler=sampler_for(settings.seed, 0))
-    for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING, TrialState.WAITING)):
-        study._storage.set_trial_state_values(trial._trial_id, state=TrialState.FAIL)
+    for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
+        study.tell(trial.number, state=TrialState.FAIL)
     return study
 
 

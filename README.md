@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root:
     make        # creates .venv and builds every layout and netlist from source
     make test   # unit tests, then signoff run signoff/sram11t.toml
 
-The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout, numpy and pytest) are installed into `.venv` by `make`, and the benches' post scripts run with `.venv/bin/python`, so nothing is installed outside the project.
+The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout, numpy, optuna and pytest) are installed into `.venv` by `make`, and the benches' post scripts run with `.venv/bin/python`, so nothing is installed outside the project.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, with its reason.
 
@@ -28,7 +28,7 @@ The flow of the design names the commands below. Those not built yet are rows of
 
 | command | delivered today by | pending row |
 |---|---|---|
-| `blemra size cell11t --corners ... --temps ... --trials 60 --seed 7`, `make size` | not built; the sizes file holds the hand-set first sizes | `blemra:sizing` |
+| `blemra size cell11t --corners ... --temps ... --trials 60 --seed 7`, `make size` | `.venv/bin/python -m blemra size ...` and `make size`, below | |
 | `blemra cell cell11t --sizes FILE -o build/cell11t.gds` | `python3 -m blemra cell ...`, as above | |
 | `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | without `--header`, `python3 -m blemra array ...` draws core8x8, as above; the periphery, the supply switch and `--header` are not built | `blemra:tile` |
 | `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t and core8x8 today) | `blemra:tile` for arr8x8 |
@@ -39,6 +39,10 @@ The flow of the design names the commands below. Those not built yet are rows of
 | `make mc` | not built | `blemra:mc` |
 
 The project does not wrap signoff, so the three `blemra check` commands stay mapped to `signoff run` and are not built as commands of their own.
+
+## Sizing
+
+`make size` runs `blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7`, an Optuna study over batch ngspice that rewrites tests/cases/sizes_cell11t.json with the widths of least pitch area that meet every cell row and the column's read rows with a 15 % guard band at every corner, and with every figure they were judged on (doc/sizing.md). It runs in the project's .venv, which holds Optuna. The study is kept in build/size/, so an interrupted run resumes where it stopped and writes the same file. `--jobs` sets the ngspice runs at a time (nproc by default). A process corner, temperature or count that the study cannot take, or a study in which no trial meets every row, stops the command with one line starting `error:` and leaves the sizes file untouched.
 
 ## Benches
 
@@ -51,6 +55,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | drv | benches/drv.sp | drv_bl_high_mv, drv_blb_high_mv, drv_mv (the worse of the two bitline polarities) |
 | leak | benches/leak.sp, benches/leak_post.py | leak_q0_na, leak_q1_na, leak_read0_na (each the worse bitline polarity), hold_leak_na (the worst state) |
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
+| column (blemra size only, not in the configuration) | benches/column.sp | rbl_100mv_ps, dout_ps, dout_errors, dout_errors_guard, rbl_dip_mv |
 
 ## Folders
 
