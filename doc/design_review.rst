@@ -49,8 +49,11 @@ These are the findings DR1 to DR10 of the design review.
        three entries of the Q-to-N fault. In that run on the extracted cell,
        lvs and read_snm_ratio (51.3 % at fs_125) catch the short, and read
        SNM stays at 203.1 mV at fs_125, so the read_snm entry is the listed
-       miss ``sram11t:faults:q_short_n_read_snm``. Recording the figure in
-       the sizing output waits in ``blemra:sizing``.
+       miss ``sram11t:faults:q_short_n_read_snm``. On the sized cell the
+       same run gives 279.3 mV at fs_125 for read SNM (still the listed miss)
+       and 66.4 % at ss_125 for the ratio (caught). ``blemra size``
+       simulates the short on the winning sizes and records both figures in
+       the sizes file under faults.
    * - DR2
      - high
      - A single cut VSS strap in the tile is no open for LVS. Row rails cross
@@ -85,11 +88,18 @@ These are the findings DR1 to DR10 of the design review.
        extracted value. Sizing and the read bench use the read-after-rewrite
        history. The keeper is long and narrow. The read bench prints
        dout_errors for the locked row read_correct.
-     - Not built yet: ``sram11t:spec:rbl_swing`` and
-       ``sram11t:spec:read_correct`` (read bench on the tile), and
-       ``blemra:sizing`` (wire load, read history, agreement with the
-       extracted tile within 10% at ss_m40). At the first sizes the column
-       study below gives 1389 ps to 100 mV of swing at ss_m40.
+     - ``blemra size`` holds rbl_swing and read_correct on benches/column.sp,
+       which reads 0 after a read 1 and a rewrite on an 8-row column with a
+       long, narrow keeper (0.15/2 um) and RBL wire of 172 aF/um, taken from
+       the extracted core8x8 (tests/test_size.py holds every extracted RBL
+       within 10 % of it). DOUT is sampled at 85 % of the 5 ns read window.
+       On the sized cell the column gives 784.8 ps at ss_m40 against the
+       guarded 850 ps, with no DOUT error at any corner. The read bench on
+       the tile (``sram11t:spec:rbl_swing``, ``sram11t:spec:read_correct``)
+       and the column's agreement with the extracted tile within 10 % at
+       ss_m40 (``blemra:sizing``) are not built yet. At the first sizes the
+       column study below gives 1389 ps to 100 mV of swing at ss_m40 with
+       17 fF, and the sizing column 1418 ps on that load.
    * - DR4
      - medium
      - A single skewed inverter on RBL outputs not Q, so every pattern bit
@@ -123,8 +133,15 @@ These are the findings DR1 to DR10 of the design review.
      - One seeded sampler with n_jobs = 1 and corners in parallel inside a
        trial. Only COMPLETE trials count, stale trials become FAIL on load,
        and a missing or empty figure makes a trial infeasible.
-     - Not built yet: ``blemra:sizing`` (the repeat, kill-and-resume and
-       empty-figure runs).
+     - blemra/size runs one TPE sampler with n_jobs = 1, made afresh for
+       each trial and seeded from the seed and the count of complete trials,
+       and marks RUNNING trials FAIL on load. tests/test_size.py runs two
+       studies of eight trials and one killed with SIGKILL and resumed, on a
+       stand-in for ngspice, and requires three equal sizes files and one
+       FAIL trial. benches/studies/size_repeat.sh does the same on ngspice at
+       tt_27 (doc/sizing.md gives its result). A deck whose measure fails
+       prints an empty value, and tests/test_size.py requires that to leave
+       the row missing, with a violation that makes the trial infeasible.
    * - DR7
      - medium
      - By the design review's estimate, sixty trials at 15 corners with DRV
@@ -132,8 +149,13 @@ These are the findings DR1 to DR10 of the design review.
        process corner uses at most five cores.
      - DRV by bisection, one worker per corner (nproc at a time), and the
        pattern and wake rows on the winning sizes only.
-     - Not built yet: ``blemra:sizing`` (the two-trial sizing run with its
-       time recorded).
+     - DRV bisects in one ngspice run (benches/drv.sp), every trial's 116
+       runs go to ngspice nproc at a time, and the pattern and wake rows are
+       left to the winning sizes. The full study of 60 trials at 15 corners
+       took 28 min of wall time on 8 cores (6960 ngspice runs, 12,380
+       core-seconds). The first two trials and the faults took 58.5 s with
+       eight runs at a time against 383.6 s with one (doc/sizing.md). CI runs
+       a two-trial study at tt_27 (``test_short_study_on_ngspice``).
    * - DR8
      - medium
      - By the architecture's estimate, the planned CI stages hold about 130
@@ -165,6 +187,8 @@ These are the findings DR1 to DR10 of the design review.
        read-0 state leads the Q = 0 state by 0.26 pA (30.122 against
        29.861 pA), and G9 is at 510 mV. On the extracted cell in ``signoff
        run`` the row reads 0.029482 nA, from the read-0 state with BL high.
+       On the sized cell the schematic's read-0 state leads by 0.03 pA
+       (28.854 against 28.820 pA), and ``signoff run`` gives 0.028298 nA.
    * - DR10
      - medium
      - In the design review's runs, the pull-up fault was caught by only 0.4
@@ -176,8 +200,11 @@ These are the findings DR1 to DR10 of the design review.
        M1_M3 to 0.60 um in the sizes file) in ``signoff run
        signoff/sram11t.toml``. On the extracted cell it brings write margin
        to 193 mV at sf_m40 and 199 mV at sf_125, so spec:write_margin
-       catches it, still by only 7 mV. Its figure on the winning sizes waits
-       in ``blemra:sizing``.
+       catches it, still by only 7 mV. On the sized cell (M1_M3 0.22 um,
+       so the patch sets 0.88 um) write margin stays at 248 mV at sf_m40,
+       and the fault is no longer caught. It stays in as the listed miss
+       ``sram11t:faults:pullup_wide``. ``blemra size`` records the figure in
+       the sizes file under faults (248 mV at sf_m40 on the schematic too).
 
 Second review of the plan
 -------------------------
@@ -339,8 +366,10 @@ R4 belong to the read bench of the tile and are still open.
 Studies
 -------
 
-Both studies run on the schematic netlist of the first sizes, which
-``make layouts`` writes to build/spice/cell11t.spice.
+Both studies ran on the schematic netlist of the first sizes, which
+``make layouts`` then wrote to build/spice/cell11t.spice. That file now
+holds the sized cell, so a new run of either study simulates the sized
+cell, not the first sizes.
 
 Each run has its own folder under /tmp/blemra-studies, with the kit's
 .spiceinit and one ngspice thread. No waveforms are written. The study

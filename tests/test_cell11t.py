@@ -6,7 +6,7 @@ from blemra import sizes, tech
 from blemra.cells import cell11t
 
 CASES = Path(__file__).parent / "cases"
-FIRST = sizes.load(CASES / "sizes_cell11t.json", "cell11t")["width_um"]
+FIRST = sizes.load(CASES / "sizes_first.json", "cell11t")["width_um"]
 M1B = {path.stem: sizes.load(path, "cell11t")["width_um"] for path in sorted((CASES / "layout").glob("m1b_*.json"))}
 SETS = {
     "first": FIRST,

@@ -286,6 +286,19 @@ def test_no_feasible_trial_writes_nothing(tmp_path):
     assert out.read_text() == "earlier"
 
 
+def test_a_second_run_of_a_running_study_is_refused(tmp_path):
+    import fcntl
+    rows, left_out, _ = specification.load()
+    settings = study.Settings(["tt"], [27], 2, 7, tmp_path / "sizes.json", 1, "stand-in", tmp_path / "study")
+    settings.folder.mkdir()
+    with open(settings.folder / f"{settings.name}.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        with pytest.raises(study.SizeError, match="another blemra size is running the study cell11t_tt_27_seed7"):
+            study.run(settings, None, None, rows, left_out)
+    assert not (tmp_path / "sizes.json").exists()
+    assert not (settings.folder / f"{settings.name}.db").exists()
+
+
 def test_fault_summary_says_which_rows_fail():
     rows, _, _ = specification.load()
     report = {"q_short_n": {"figures": {"tt_27": {"snm.read_snm_mv": 203.0, "snm.read_hold_ratio_pct": 51.0},

@@ -26,8 +26,9 @@ done
 
 # KILLED AND RESUMED
 rm -rf "$study" "$study.db"
-size 2> "$out/killed.progress" &
-pid=$!
+PYTHONPATH=$root .venv/bin/python -m blemra size cell11t --corners tt --temps 27 --trials 8 --seed 7 \
+    --out "$sizes" 2> "$out/killed.progress" &
+pid=$!  # the Python process itself, not a subshell, so that SIGKILL stops the study
 until grep -q "^trial 4 of 8" "$out/killed.progress"; do
     kill -0 $pid 2>/dev/null || { echo "the study ended before its fifth trial" >&2; exit 1; }
     sleep 1

@@ -1,4 +1,5 @@
 import dataclasses
+import fcntl
 import json
 import shutil
 import sys
@@ -82,7 +83,7 @@ def sampler_for(seed, done):
 def open_study(settings):
     """The study in build/size, with trials that a killed run left RUNNING marked FAIL."""
     settings.folder.mkdir(parents=True, exist_ok=True)
-    url = f"sqlite:///{(settings.folder / settings.name).with_suffix('.db')}"
+    url = f"sqlite:///{settings.folder / settings.name}.db"
     study = optuna.create_study(study_name=settings.name, storage=url, direction="minimize", load_if_exists=True,
                                 sampler=sampler_for(settings.seed, 0))
     for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
@@ -114,6 +115,17 @@ def run(settings, evaluate, faults, rows, left_out, progress=sys.stderr):
 
     evaluate(widths, folder) and faults(widths, folder) simulate one set of widths.
     """
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    with open(settings.folder / f"{settings.name}.lock", "w") as lock:
+        # a second run of the same study would mark the first one's live trial FAIL and wipe its run folders
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SizeError(f"another blemra size is running the study {settings.name}") from None
+        return locked_run(settings, evaluate, faults, rows, left_out, progress)
+
+
+def locked_run(settings, evaluate, faults, rows, left_out, progress):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
     study = open_study(settings)

@@ -42,7 +42,7 @@ The labels NAME[i] are placed in the top cell, on row i's wordline in column 0 a
 
 ### Size
 
-At the hand-set first sizes the cell pitch is 4.51 um by 4.265 um. The rows and strap columns take 40.28 um by 34.12 um (1374.4 um2, 21.5 um2 per bit). With the guard ring and its implant the core is 42.14 um by 35.98 um, 1516.2 um2 or 23.7 um2 per bit; signoff reports it as core8x8.area_um2 in `signoff run signoff/sram11t.toml`. The strap columns add 10.4% to the width, and the ring adds 0.93 um on each side.
+At the sized widths the cell pitch is 4.51 um by 4.39 um. The rows and strap columns take 40.28 um by 35.12 um (1414.6 um2, 22.1 um2 per bit). With the guard ring and its implant the core is 42.14 um by 36.98 um, 1558.3 um2 or 24.3 um2 per bit; signoff reports it as core8x8.area_um2 in `signoff run signoff/sram11t.toml`. At the hand-set first sizes (pitch height 4.265 um) the core was 42.14 um by 35.98 um, 1516.2 um2. The strap columns add 10.4% to the width, and the ring adds 0.93 um on each side.
 
 ### Sign-off
 

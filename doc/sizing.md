@@ -39,7 +39,7 @@ Each constraint is the row's excess over its guarded bound divided by that bound
 - The study lives in build/size/NAME.db (SQLite), NAME being the cell, corners, temperatures and seed (cell11t_tt.ss.ff.sf.fs_m40.27.125_seed7). `--trials` counts complete trials. Trials that a killed run left RUNNING are marked FAIL when the study is loaded. A trial whose widths equal those of an earlier complete trial takes its figures without simulating.
 - When the study has its trials, the feasible trial of least area wins (of equal areas, the earliest), both planted faults are simulated on it at every study corner, and the sizes file is written in one step. When no trial is feasible, the command names the nearest one and what it misses, and writes nothing.
 
-tests/test_size.py runs three studies of eight trials on a stand-in for ngspice: two whole runs and one killed with SIGKILL in its fifth trial and resumed. The three sizes files are equal byte for byte, and the resumed study holds eight complete trials and one FAIL. The same check on ngspice is `benches/studies/size_repeat.sh`, which runs the study at tt_27 with `--trials 8 --seed 7` twice and once killed and resumed (RESULT_REPEAT). CI also runs a two-trial study at tt_27 on ngspice (`test_short_study_on_ngspice`).
+tests/test_size.py runs three studies of eight trials on a stand-in for ngspice: two whole runs and one killed with SIGKILL in its fifth trial and resumed. The three sizes files are equal byte for byte, and the resumed study holds eight complete trials and one FAIL. The same check on ngspice is `benches/studies/size_repeat.sh`, which runs the study at tt_27 with `--trials 8 --seed 7` twice and once killed with SIGKILL in its fifth trial and resumed. `benches/studies/size_repeat.sh /tmp/blemra-studies/size_repeat2` ended "three equal sizes files" in 251 s of wall time, and the resumed study held eight complete trials and one FAIL. CI also runs a two-trial study at tt_27 on ngspice (`test_short_study_on_ngspice`).
 
 ## Independent re-simulation
 
@@ -47,8 +47,62 @@ tests/test_resimulation.py shares no code with blemra/size. It writes the netlis
 
 ## Result
 
-RESULT_TABLE
+The full study (`make size`, 60 complete trials, 40 of them feasible) chose trial 55. Its sizes and worst figures, beside those of the hand-set first sizes (the study's first trial), all from the study on the schematic:
+
+| width (um) | M1_M3 | M2_M4 | M5_M6 | M7 | M10 | M8 | M9 | M11 |
+|---|---|---|---|---|---|---|---|---|
+| sized | 0.22 | 0.23 | 0.42 | 0.21 | 0.38 | 0.20 | 0.55 | 0.25 |
+| first sizes | 0.15 | 0.40 | 0.30 | 0.15 | 0.15 | 0.30 | 0.50 | 0.50 |
+
+| row | guarded bound | sized | corner | first sizes | corner |
+|---|---|---|---|---|---|
+| pitch area | objective | 19.799 um2 | | 19.235 um2 | |
+| read_snm | 230 mV | 428.4 mV | ff_125 | 419.0 mV | ff_125 |
+| read_snm_ratio | 91.5 % | 100 % | every corner | 100 % | every corner |
+| read_disturb | 0 flips | 0 | every corner | 0 | every corner |
+| write_margin | 230 mV | 416 mV | sf_m40 | 327 mV | sf_m40 |
+| read_snm_mc | 138 mV | 456.5 mV | tt_27 | 453.7 mV | tt_27 |
+| drv | 425 mV | 165 mV | fs_125 | 180 mV | fs_125 |
+| hold_leakage | 0.85 nA | 0.0289 nA | tt_27 | 0.0301 nA | tt_27 |
+| rbl_swing (column) | 850 ps | 784.8 ps | ss_m40 | 1067.4 ps | ss_m40 |
+| read_correct (column, at 85 % of the window) | 0 | 0 | every corner | 1 | ss_m40 |
+
+The first sizes miss both read rows at ss_m40, which is the case the design review expected (DR3). The sized cell pays 0.56 um2 (2.9 %) of pitch for a read path that meets them, mostly through M10 (0.15 to 0.38 um), whose current charges M9's gate after a rewrite. The latch moved as well. Its pull-downs are now narrower than its access pair, which the decoupled read allows, since a read never loads Q or QB with a bitline. That is what raised the write margin from 327 to 416 mV.
+
+On the extracted sized cell, `signoff run signoff/sram11t.toml` gives read SNM 428.4 mV at ff_125, write margin 416 mV at sf_m40, read SNM mean minus 3 sigma 454.9 mV, DRV 165 mV at fs_125, hold leakage 0.028298 nA and no flips, so every cell row is met. The bounding box (cell11t.area_um2) is 22.667 um2 and core8x8 1558.3 um2.
+
+The planted faults on the sized cell, from the sizes file and from the same sign-off run:
+
+| fault | row | schematic (study) | extracted (sign-off) | caught |
+|---|---|---|---|---|
+| Q shorted to N | read_snm | 279.3 mV at fs_125 | 279.3 mV at fs_125 | no, the listed miss of DR1 |
+| Q shorted to N | read_snm_ratio | 66.5 % at ss_125 | 66.4 % at ss_125 | yes |
+| M1 and M3 at 0.88 um | write_margin | 248 mV at sf_m40 | 248 mV at sf_m40 | no, now a listed miss (DR10) |
+
+The pull-up fault was caught by 7 mV at the first sizes, and the sized latch, easier to write, no longer fails the 200 mV row under it. The design was not weakened to catch the fault, which stays in signoff/pending as ``sram11t:faults:pullup_wide`` with its figure.
+
+Over the 60 trials, rbl_swing was missed 16 times, write_margin 9, read_correct 3 and read_disturb 2. No trial had a missing figure.
 
 ## Cost
 
-RESULT_COST
+The full study ran on an 8-core machine as `/usr/bin/time -v env PYTHONPATH=. .venv/bin/python -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7 --jobs 8`:
+
+| figure | value |
+|---|---|
+| wall time | 28 min 2 s |
+| core-seconds (user and system) | 12,378 |
+| ngspice runs | 6960 for the trials (116 each) and 30 for the faults |
+| cores | 8 (736 % of one core on average) |
+
+During its first ten or so trials, other work ran up to three ngspice runs at a time on the same machine, so the wall time is somewhat high.
+
+The throughput against a loop that runs one analysis per process, one after another, was measured on the study's first two trials and the faults (232 and 30 runs), each from an empty study folder, on the same machine with nothing else simulating:
+
+| runs at a time | command | wall time | core-seconds |
+|---|---|---|---|
+| 8 | `blemra size ... --trials 2 --seed 7 --jobs 8` | 58.5 s | 425 |
+| 1 | `blemra size ... --trials 2 --seed 7 --jobs 1` | 383.6 s | 535 |
+
+Eight runs at a time give 6.6 times the throughput. The loop also used more core-seconds (535 against 425), which we did not look into.
+
+A trial at the single corner tt_27 is 46 runs (the five benches, the leakage run and 40 mismatch samples), which take about 10 s on 8 cores. `test_short_study_on_ngspice` in CI runs two such trials and the faults.
