@@ -235,7 +235,8 @@ def parser():
     size.add_argument("--trials", required=True, type=int, help="complete trials to reach")
     size.add_argument("--seed", required=True, type=int, help="sampler seed")
     size.add_argument("--out", default=str(SIZES.relative_to(ROOT)), help="sizes file to write")
-    size.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time (default nproc)")
+    size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="ngspice runs at a time (default nproc)")
     size.set_defaults(run=command_size)
     return top
 
