@@ -61,7 +61,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 
 | folder | holds |
 |---|---|
-| blemra/ | the package: tech (layers and rules), prim/ (MosStack, CrossPair, TapRing, Strap, Tiler), cells/, array, netlist, cli |
+| blemra/ | the package: tech (layers and rules), prim/ (MosStack, CrossPair, TapRing, Strap, Tiler), cells/, size/ (the sizing study), array, netlist, cli |
 | schematic/ | hand-written SPICE templates of every cell |
 | benches/ | signoff bench decks and their post scripts; studies/ holds one-off study decks |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
