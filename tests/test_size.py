@@ -11,7 +11,8 @@ import pytest
 from blemra import netlist, sizes
 from blemra.size import evaluate as evaluation
 from blemra.size import rows as specification
-from blemra.size import spice, study
+from blemra import spice
+from blemra.size import study
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "size"

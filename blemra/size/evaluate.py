@@ -7,7 +7,7 @@ from pathlib import Path
 from blemra import netlist, tech
 from blemra.cells.cell11t import plan
 from blemra.prim import tiler
-from blemra.size import spice
+from blemra import spice
 from blemra.size.rows import BENCHES, ROOT
 
 ROWS_PER_COLUMN = 8

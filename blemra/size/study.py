@@ -12,7 +12,7 @@ from optuna.trial import TrialState
 from blemra import sizes
 from blemra.size import evaluate as evaluation
 from blemra.size import rows as specification
-from blemra.size import spice
+from blemra import spice
 from blemra.size.rows import ROOT
 
 CELL = "cell11t"
