@@ -7,8 +7,8 @@ ROW_PORTS = ("WL", "RWL")
 COLUMN_PORTS = ("BL", "BLB", "RBL")
 
 
-def name(rows, cols):
-    return f"core{rows}x{cols}"
+def name(rows, cols, header=False):
+    return f"{'arr' if header else 'core'}{rows}x{cols}"
 
 
 def supported(cell, rows, cols):
@@ -29,3 +29,8 @@ def build_core(layout, widths, rows, cols):
     tiler = Tiler(plan.width, plan.height, rows, cols)
     tiler.draw(top, cell, {"VSS": (0.0, "p"), "VDDA": (plan.height, "n")}, ROW_PORTS, COLUMN_PORTS)
     return top
+
+
+def build_tile(layout, widths, periphery, rows, cols):
+    """The tile: the core, a colper under each column and the supply switch. Returns the top cell."""
+    raise NotImplementedError("the tile's assembly is not drawn yet")

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff", "sram11t.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIZES = ROOT / "tests" / "cases" / "sizes_cell11t.json"
+PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
 
 
 def kit_klayout():
@@ -45,7 +46,7 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"error: {self.prog}: {message}\n")
 
 
-def draw_cell(cell, sizes_path, out, rows=None, cols=None):
+def draw_cell(cell, sizes_path, out, rows=None, cols=None, periphery=None):
     """Run the layout generator under klayout, which alone registers the kit's PCell library."""
     klayout = shutil.which("klayout")
     if klayout is None:
@@ -54,6 +55,8 @@ def draw_cell(cell, sizes_path, out, rows=None, cols=None):
                "-rd", f"cell={cell}", "-rd", f"sizes={Path(sizes_path).resolve()}", "-rd", f"out={Path(out).resolve()}"]
     if rows is not None:
         command += ["-rd", f"rows={rows}", "-rd", f"cols={cols}"]
+    if periphery is not None:
+        command += ["-rd", f"periphery={Path(periphery).resolve()}"]
     with kit_environment() as environment:
         done = subprocess.run(command, env=environment, capture_output=True, text=True)
     if done.returncode != 0 or not Path(out).is_file():
@@ -61,24 +64,38 @@ def draw_cell(cell, sizes_path, out, rows=None, cols=None):
         raise SystemExit(message if message.startswith("error:") else f"error: the layout generator failed:\n{message}")
 
 
-def checked_inputs(output, sizes_path, cell):
-    """The output path, once it names a GDS file and the sizes file loads; nothing is written before."""
+def checked_inputs(output, sizes_path, cell, periphery_path=None, parts=()):
+    """The output path, once it names a GDS file and the sizes files load; nothing is written before.
+
+    sizes_path is the bitcell's sizes file, or None for a cell that does not follow the bitcell's pitch;
+    parts names the periphery cells whose sizes periphery_path must hold.
+    """
     out = Path(output)
     if out.suffix.lower() != ".gds":
         raise SystemExit(f"error: the output must be a .gds file, not {out}")
     try:
-        sizes.load(sizes_path, cell)
+        if sizes_path is not None:
+            sizes.load(sizes_path, cell)
+        if parts:
+            sizes.load_periphery(periphery_path, parts)
     except sizes.SizesError as error:
         raise SystemExit(f"error: {error}")
     out.parent.mkdir(parents=True, exist_ok=True)
     return out
 
 
+# The bitcell sizes that each cell needs: colper follows the bitcell's pitch, and pswitch does not.
+def cell_inputs(cell):
+    return {"cell11t": (True, ()), "colper": (True, ("colper",)), "pswitch": (False, ("pswitch",))}[cell]
+
+
 def command_cell(arguments):
-    out = checked_inputs(arguments.output, arguments.sizes, arguments.cell)
+    pitch, parts = cell_inputs(arguments.cell)
+    sizes_path = arguments.sizes if pitch else None
+    out = checked_inputs(arguments.output, sizes_path, "cell11t", arguments.periphery, parts)
     spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{arguments.cell}.spice"
-    draw_cell(arguments.cell, arguments.sizes, out)
-    netlist.write(arguments.cell, arguments.sizes, spice)
+    draw_cell(arguments.cell, arguments.sizes, out, periphery=arguments.periphery if parts else None)
+    netlist.write(arguments.cell, arguments.sizes, spice, arguments.periphery)
     print(f"wrote {out} and {spice}")
 
 
@@ -86,13 +103,21 @@ def command_array(arguments):
     refused = array.supported(arguments.cell, arguments.rows, arguments.cols)
     if refused:
         raise SystemExit(f"error: {refused}")
-    sizes_path = arguments.sizes or ROOT / "tests" / "cases" / f"sizes_{arguments.cell}.json"
-    out = checked_inputs(arguments.output, sizes_path, arguments.cell)
+    sizes_path = arguments.sizes or SIZES
+    if arguments.periphery is not None and not arguments.header:
+        raise SystemExit("error: --periphery sizes the column periphery and the supply switch, which only --header draws")
+    parts = ("colper", "pswitch") if arguments.header else ()
+    out = checked_inputs(arguments.output, sizes_path, arguments.cell, arguments.periphery or PERIPHERY, parts)
 
-    name = array.name(arguments.rows, arguments.cols)
+    name = array.name(arguments.rows, arguments.cols, arguments.header)
     spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{name}.spice"
-    draw_cell(arguments.cell, sizes_path, out, arguments.rows, arguments.cols)
-    netlist.write_array(arguments.cell, sizes_path, arguments.rows, arguments.cols, name, spice)
+    if arguments.header:
+        periphery = arguments.periphery or PERIPHERY
+        draw_cell(arguments.cell, sizes_path, out, arguments.rows, arguments.cols, periphery)
+        netlist.write_tile(arguments.cell, sizes_path, periphery, arguments.rows, arguments.cols, name, spice)
+    else:
+        draw_cell(arguments.cell, sizes_path, out, arguments.rows, arguments.cols)
+        netlist.write_array(arguments.cell, sizes_path, arguments.rows, arguments.cols, name, spice)
     print(f"wrote {out} ({name}) and {spice}")
 
 
@@ -205,7 +230,12 @@ def parser():
 
     cell = commands.add_parser("cell", help="draw a cell's layout and write its schematic netlist")
     cell.add_argument("cell", choices=NAMES)
-    cell.add_argument("--sizes", required=True, help="sizes file (JSON)")
+    cell.add_argument("--sizes", default=str(SIZES.relative_to(ROOT)),
+                      help="the bitcell's sizes file (JSON), which sets cell11t and the pitch of colper "
+                           "(default tests/cases/sizes_cell11t.json)")
+    cell.add_argument("--periphery", default=str(PERIPHERY.relative_to(ROOT)),
+                      help="the periphery's sizes file (JSON) for colper and pswitch "
+                           "(default tests/cases/sizes_periphery.json)")
     cell.add_argument("-o", "--output", required=True, help="GDS file to write")
     cell.add_argument("--netlist", help="schematic netlist to write (default: spice/CELL.spice beside the GDS)")
     cell.set_defaults(run=command_cell)
@@ -214,9 +244,14 @@ def parser():
     tile.add_argument("cell", help="cell to tile (cell11t)")
     tile.add_argument("--rows", required=True, type=int, help="rows (8 in this release)")
     tile.add_argument("--cols", required=True, type=int, help="columns (8 in this release)")
-    tile.add_argument("--sizes", help="sizes file (JSON; default tests/cases/sizes_CELL.json)")
+    tile.add_argument("--sizes", help="sizes file (JSON; default tests/cases/sizes_cell11t.json)")
+    tile.add_argument("--header", action="store_true",
+                      help="draw the tile arr8x8: the core with a colper under each column and the supply switch")
+    tile.add_argument("--periphery", help="the periphery's sizes file for --header "
+                                          "(JSON; default tests/cases/sizes_periphery.json)")
     tile.add_argument("-o", "--output", required=True, help="GDS file to write")
-    tile.add_argument("--netlist", help="schematic netlist to write (default: spice/coreRxC.spice beside the GDS)")
+    tile.add_argument("--netlist", help="schematic netlist to write (default: spice/coreRxC.spice, or "
+                                        "spice/arrRxC.spice with --header, beside the GDS)")
     tile.set_defaults(run=command_array)
 
     bench = commands.add_parser("bench", help="run a signoff bench at one corner and print its figures")

@@ -14,7 +14,9 @@ from blemra.cells import builder  # noqa: E402
 
 
 def main():
-    checked = sizes_file.load(sizes, cell)  # noqa: F821
+    checked = sizes_file.load(sizes, "cell11t")  # noqa: F821, the bitcell's sizes set every pitch
+    periphery_path = globals().get("periphery")
+    periphery = sizes_file.load_periphery(periphery_path) if periphery_path else None
     layout = db.Layout()
     layout.dbu = tech.DBU
     layout.technology_name = tech.TECHNOLOGY
@@ -22,7 +24,9 @@ def main():
     shape = globals().get("rows"), globals().get("cols")
     if shape == (None, None):
         top = layout.create_cell(cell)  # noqa: F821
-        builder(cell)(top, checked["width_um"])  # noqa: F821
+        builder(cell)(top, checked["width_um"], periphery)  # noqa: F821
+    elif periphery is not None:
+        array.build_tile(layout, checked["width_um"], periphery, int(shape[0]), int(shape[1]))
     else:
         array.build_core(layout, checked["width_um"], int(shape[0]), int(shape[1]))
     partial = out + ".partial"  # noqa: F821

@@ -11,6 +11,17 @@ WIDTHS = {
     "cell11t": ("M1_M3", "M2_M4", "M5_M6", "M7", "M10", "M8", "M9", "M11"),
 }
 
+# THE PERIPHERY
+# The column periphery and the supply switch are sized by hand in one file of their own, since the sizing
+# study sizes the bitcell alone. Each part's names are the placeholders of its schematic template.
+PERIPHERY = {
+    "colper": ("DRIVER_P", "DRIVER_N", "PRECHARGE", "SENSE_P", "SENSE_N", "KEEPER_W", "KEEPER_L", "OUT_P", "OUT_N"),
+    "pswitch": ("INV_P", "INV_N", "NAND_H_P", "NAND_H_N", "NAND_R_P", "NAND_R_N", "DELAY_P", "DELAY_N", "HEADER",
+                "RETENTION"),
+}
+LENGTHS = {"KEEPER_L"}  # gate lengths, the rest are widths
+MAX_LENGTH_UM = 5.0
+
 
 class SizesError(ValueError):
     pass
@@ -71,3 +82,59 @@ def load(path, cell):
     except json.JSONDecodeError as error:
         raise SizesError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
     return check(data, cell, str(path))
+
+
+def number(value, name, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise SizesError(f"{where}: {name} is {value!r}, not a number of um")
+    return value
+
+
+def check_periphery(data, parts, where="periphery sizes"):
+    """The lengths and widths of the named parts of a parsed periphery sizes file, or SizesError."""
+    if not isinstance(data, dict):
+        raise SizesError(f"{where}: expected a JSON object, found {type(data).__name__}")
+    if data.get("cell") != "periphery":
+        raise SizesError(f"{where}: the file is for cell {data.get('cell')!r}, not 'periphery'")
+    length = data.get("length_um")
+    if not isinstance(length, (int, float)) or isinstance(length, bool) or not math.isclose(length, LENGTH_UM):
+        raise SizesError(f"{where}: length_um must be {LENGTH_UM} for this release, found {length!r}")
+
+    checked = {"length_um": LENGTH_UM}
+    for part in parts:
+        if part not in PERIPHERY:
+            raise SizesError(f"{where}: no periphery part {part!r}; the parts are {', '.join(PERIPHERY)}")
+        values = data.get(part)
+        if not isinstance(values, dict):
+            raise SizesError(f"{where}: the periphery's sizes hold no {part} object")
+        wanted = PERIPHERY[part]
+        missing = [name for name in wanted if name not in values]
+        unknown = [name for name in values if name not in wanted]
+        if missing or unknown:
+            raise SizesError(f"{where}: {part} must hold exactly {', '.join(wanted)}"
+                             + (f"; missing {', '.join(missing)}" if missing else "")
+                             + (f"; unknown {', '.join(unknown)}" if unknown else ""))
+        sizes = {}
+        for name in wanted:
+            value = number(values[name], f"{part} {name}", where)
+            low, high = (LENGTH_UM, MAX_LENGTH_UM) if name in LENGTHS else (MIN_WIDTH_UM, MAX_WIDTH_UM)
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise SizesError(f"{where}: {part} {name} = {value} um lies outside {low} to {high} um")
+            if not on_grid(value):
+                raise SizesError(f"{where}: {part} {name} = {value} um is not a multiple of {GRID_UM * 1000:.0f} nm")
+            sizes[name] = round(value, 3)
+        checked[part] = sizes
+    return checked
+
+
+def load_periphery(path, parts=tuple(PERIPHERY)):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: can't read the periphery's sizes file ({error.strerror or error})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
+    return check_periphery(data, parts, str(path))

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST = ROOT / "tests" / "cases" / "sizes_cell11t.json"
+PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
 PORTS = {"WL", "BL", "BLB", "RWL", "RBL", "VDDA", "VSS"}
 INNER = {"Q", "QB", "N", "G8", "G9"}
 
@@ -104,7 +105,9 @@ def test_array_draws_the_core_and_its_netlist(tmp_path):
     (["cell11t", "--rows", 16, "--cols", 8], "16 rows by 8 columns is not built"),
     (["cell11t", "--rows", 8, "--cols", 4], "8 rows by 4 columns is not built"),
     (["cell11t", "--rows", "eight", "--cols", 8], "invalid int value"),
-    (["cell11t", "--rows", 8, "--cols", 8, "--header"], "unrecognized arguments: --header"),
+    (["cell11t", "--rows", 8, "--cols", 8, "--footer"], "unrecognized arguments: --footer"),
+    (["cell11t", "--rows", 8, "--cols", 8, "--header", "--ports", "all"], "unrecognized arguments: --ports all"),
+    (["cell11t", "--rows", 8, "--cols", 8, "--periphery", PERIPHERY], "only --header draws"),
 ])
 def test_array_refusals_leave_the_gds_alone(tmp_path, arguments, message):
     out = tmp_path / "core8x8.gds"
@@ -141,3 +144,53 @@ def test_array_output_must_be_gds(tmp_path):
     done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "-o", tmp_path / "core8x8.oas")
     assert one_error_line(done) and ".gds" in done.stderr
     assert not list(tmp_path.iterdir())
+
+
+# THE TILE'S PERIPHERY SIZES
+def periphery_file(tmp_path, change):
+    data = json.loads(PERIPHERY.read_text())
+    change(data)
+    path = tmp_path / "periphery.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("pswitch"), "hold no pswitch object"),
+    (lambda data: data.pop("colper"), "hold no colper object"),
+    (lambda data: data["colper"].pop("KEEPER_L"), "missing KEEPER_L"),
+    (lambda data: data["pswitch"].update(HEADER=1.005), "not a multiple of 10 nm"),
+    (lambda data: data["colper"].update(PRECHARGE=2.5), "outside 0.15 to 2.0 um"),
+    (lambda data: data.update(cell="cell11t"), "not 'periphery'"),
+])
+def test_header_without_the_periphery_sizes_leaves_the_gds_alone(tmp_path, change, message):
+    out = tmp_path / "arr8x8.gds"
+    out.write_bytes(b"earlier layout")
+    done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "--header", "--periphery",
+                  periphery_file(tmp_path, change), "-o", out)
+    assert one_error_line(done) and message in done.stderr, done.stderr
+    assert out.read_bytes() == b"earlier layout"
+    assert not (tmp_path / "spice").exists()
+
+
+def test_header_with_a_missing_or_garbled_periphery_file(tmp_path):
+    out = tmp_path / "arr8x8.gds"
+    out.write_bytes(b"earlier layout")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "periphery", "colper": ')
+    for path, message in ((garbled, "not valid JSON"), (tmp_path / "none.json", "can't read")):
+        done = blemra("array", "cell11t", "--rows", 8, "--cols", 8, "--header", "--periphery", path, "-o", out)
+        assert one_error_line(done) and message in done.stderr, done.stderr
+        assert out.read_bytes() == b"earlier layout"
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("colper", lambda data: data.pop("colper"), "hold no colper object"),
+    ("pswitch", lambda data: data["pswitch"].update(RETENTION="wide"), "not a number of um"),
+])
+def test_periphery_cells_refuse_bad_sizes(tmp_path, cell, change, message):
+    out = tmp_path / f"{cell}.gds"
+    out.write_bytes(b"earlier layout")
+    done = blemra("cell", cell, "--periphery", periphery_file(tmp_path, change), "-o", out)
+    assert one_error_line(done) and message in done.stderr, done.stderr
+    assert out.read_bytes() == b"earlier layout"
