@@ -149,3 +149,27 @@ def test_schematic_tt_27(tmp_path):
     assert figures["dout_errors_guard"] == 0
     assert 50 < figures["rbl_100mv_ps"] < figures["dout_ps"] < 0.85 * WINDOW_PS
     assert 0 < figures["rbl_dip_mv"] < 300
+
+
+# THE TILE'S PERIPHERY
+# The sizing column must sense as the tile's colper does, so its periphery takes the sizes that colper is
+# drawn with.
+COLUMN_DEVICES = {"Xprecharge": ("PRECHARGE", None), "Xsense_p": ("SENSE_P", None), "Xsense_n": ("SENSE_N", None),
+                  "Xkeeper": ("KEEPER_W", "KEEPER_L"), "Xout_p": ("OUT_P", None), "Xout_n": ("OUT_N", None)}
+
+
+def test_column_periphery_has_the_sizes_of_colper():
+    from blemra import sizes
+
+    drawn = sizes.load_periphery(ROOT / "tests" / "cases" / "sizes_periphery.json", ("colper",))["colper"]
+    found = {}
+    for line in DECK.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in COLUMN_DEVICES:
+            values = dict(word.split("=") for word in words if "=" in word)
+            found[words[0]] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+    assert set(found) == set(COLUMN_DEVICES)
+    for name, (width_key, length_key) in COLUMN_DEVICES.items():
+        width, length = found[name]
+        assert width == pytest.approx(drawn[width_key]), name
+        assert length == pytest.approx(drawn[length_key] if length_key else 0.13), name

@@ -124,8 +124,10 @@ class Tiler:
         return placed
 
     # DRAWING
-    def draw(self, top, cell, rails, row_ports, column_ports):
-        """Place cell into top with strap columns, edge cells and the bus labels. rails: {net: (y, tap kind)}."""
+    def draw(self, top, cell, rails, row_ports, column_ports, strap_labels=True):
+        """Place cell into top with strap columns, edge cells and the bus labels. rails: {net: (y, tap kind)}.
+        A tile that holds the array labels only its own ports, so it leaves column_ports empty and the straps
+        unlabelled."""
         layout = top.layout()
         lines = through_lines(cell, self.width, self.height)
         for row in range(self.rows):
@@ -154,7 +156,7 @@ class Tiler:
 
         for text, metal, x, y in self.port_labels(cell_labels(cell), row_ports, column_ports):
             draw.label(top, metal, text, x, y)
-        for net, left in STRAPS.items():
+        for net, left in STRAPS.items() if strap_labels else ():
             draw.label(top, "Metal3", net, self.strap_x()[0] + left + STRAP_WIDTH / 2, self.total_height / 2)
 
     def draw_strap(self, strap, lines, rails):
