@@ -3,13 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
 SIZES := tests/cases/sizes_cell11t.json
+PERIPHERY := tests/cases/sizes_periphery.json
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
 .PHONY: all layouts test unit signoff size clean
 
 all: $(VENV)/installed layouts
 
-layouts: build/cell11t.gds build/core8x8.gds
+layouts: build/cell11t.gds build/core8x8.gds build/pswitch.gds
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -23,6 +24,9 @@ build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 
 build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds
+
+build/pswitch.gds build/spice/pswitch.spice &: $(SOURCES) schematic/pswitch.spice $(PERIPHERY)
+	$(BLEMRA) cell pswitch --periphery $(PERIPHERY) -o build/pswitch.gds
 
 # SIZING
 # the full study, outside CI; it rewrites the committed sizes file

@@ -47,6 +47,8 @@ M1_WIDTH = 0.16  # M1.a
 M1_SPACE = 0.18  # M1.b
 M1_CNT_ENDCAP = 0.05  # M1.c1
 M1_AREA = 0.09  # M1.d, um2
+M1_WIDE = 0.30  # M1.e, a line wider than this
+M1_WIDE_SPACE = 0.22  # M1.e, beside a wide line over a parallel run of more than 1 um
 
 # VIA1, VIA2
 VIA_SIZE = 0.19  # V1.a, V2.a
@@ -59,9 +61,12 @@ VIA_ENDCAP = 0.05  # V1.c1, M2.c1, V2.c1
 MN_WIDTH = 0.20  # M2.a, M3.a
 MN_SPACE = 0.21  # M2.b, M3.b
 MN_AREA = 0.144  # M2.d, M3.d, um2
+MN_WIDE = 0.39  # M2.e, M3.e, a line wider than this
+MN_WIDE_SPACE = 0.24  # M2.e, M3.e, beside a wide line over a parallel run of more than 1 um
 
 # WELLS AND IMPLANT
 NW_WIDTH = 0.62  # NW.a
+NW_SPACE_NETS = 1.80  # NW.b1, between NWells of different nets
 NW_PACT_ENCLOSURE = 0.31  # NW.c, NWell around P+ Activ
 NW_NACT_SPACE = 0.31  # NW.d, NWell to N+ Activ outside it
 NW_TIE_ENCLOSURE = 0.24  # NW.e, NWell around its N+ tie

@@ -18,6 +18,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | command | writes |
 |---|---|
 | `python3 -m blemra cell cell11t --sizes tests/cases/sizes_cell11t.json -o build/cell11t.gds` | the cell's GDS, and its schematic netlist in `build/spice/cell11t.spice` |
+| `python3 -m blemra cell pswitch -o build/pswitch.gds` | the supply switch (doc/arr8x8.md) from the pswitch sizes of `--periphery` (tests/cases/sizes_periphery.json by default), and its netlist in `build/spice/pswitch.spice` |
 | `python3 -m blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` | the 8x8 cell core with its strap columns and guard ring (doc/arr8x8.md), and its netlist in `build/spice/core8x8.spice`; `--sizes` defaults to `tests/cases/sizes_cell11t.json` |
 
 The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.

@@ -1,6 +1,6 @@
 # arr8x8
 
-arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core, core8x8, is drawn and signed off as a cell of its own. The column periphery, the supply switch and the assembled tile come later and are listed under `blemra:tile` in signoff/pending.
+arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core, core8x8, and the supply switch, pswitch, are drawn and signed off as cells of their own. The column periphery and the assembled tile come later and are listed under `blemra:tile` in signoff/pending.
 
 ## core8x8
 
@@ -51,3 +51,36 @@ At the sized widths the cell pitch is 4.51 um by 4.39 um. The rows and strap col
 The strap column and ring do not depend on the widths, so the core follows the cell's pitch. benches/studies/layout_sizes.sh draws core8x8 at the fourteen width sets of the layout study (from 0.15 to 2.0 um) and runs drc and lvs on each. All fourteen passed, with cores from 1519.6 to 2746.7 um2. The study is not part of CI.
 
 Signoff runs drc, lvs and pex on all cells at once. With core8x8 they took 5 s, 1 s and 1 s, and the three checks together 5.0 to 5.2 s of wall time in three runs of `signoff run signoff/sram11t.toml --only drc,lvs,pex`. The same runs with core8x8 taken out of the configuration took 4.2 to 5.2 s, so the core adds less than a second to CI.
+
+## pswitch
+
+`blemra cell pswitch -o build/pswitch.gds` draws the supply switch from the pswitch sizes of the periphery's sizes file (tests/cases/sizes_periphery.json by default) and writes its netlist, typed out from schematic/pswitch.spice, to build/spice/pswitch.spice. At the committed sizes the cell is 21.005 um wide and 8.59 um high. Every figure below is for those sizes, and blemra/cells/pswitch.py derives them again from any other sizes.
+
+### Floorplan
+
+From the bottom up, the cell holds:
+
+- the VDDA bar, 1.2 um of Metal2 along the whole bottom side;
+- the pmos row, with the header at the left, the pmos devices of the seven logic gates beside it and the retention switch at the right;
+- the Metal2 tracks of the pmos side;
+- the VDD rail, 0.6 um of Metal1 across the whole width over the top side of the VDD well's ring;
+- the Metal2 tracks of the nmos side and the nmos row on the substrate;
+- the VSS rail, 0.6 um of Metal1 along the top side over a P+ tie the width of the cell.
+
+The header and the logic pmos devices share one NWell on VDD, closed by an n-tap ring on VDD. The retention switch is drawn as two fingers of RETENTION / 2 that share their VRET column, in an NWell on VDDA closed by an n-tap ring on VDDA, 1.80 um (NW.b1) from the VDD well. Both NWells keep NW.f (0.24 um) from the cell's sides, so a neighbouring substrate tie may abut them.
+
+The header's eight fingers share diffusion (VDD, VDDA, VDD and so on), and each is an ng = 1 device of its own. Its VDD columns rise on Metal1 straight into the VDD rail, widened to 0.40 um above the fingers. Its VDDA columns drop through two Via1 each onto a Metal2 plate that runs into the bar. The gates are joined by a poly bar under the fingers, with a contact on each gate, and a Metal1 riser at the left carries GH up to its track. The VDDA ring's bottom side lies on the bar and is joined to it by Via1s along its length.
+
+The logic gates stand in the order inverter, nand_h, delay_r2, delay_h1, delay_r1, delay_h2, nand_r, so that each link of the feedback loop passes over at most one other gate. No wire may cross the VDD ring on Metal1 or poly, so every logic net crosses it on a vertical Metal3 line. Each gate's pmos and nmos output columns are lined up under one such line, and SLEEP comes down over the inverter's VDD column. Gate contacts reach the lines over Metal2 tracks, one set on each side of the ring, assigned by a left-edge pass. GH and GR take the lowest pmos track, which GR follows across both rings to the retention switch's gate bar.
+
+### Ports
+
+| port | direction | layer | where |
+|---|---|---|---|
+| SLEEP | input | Metal3 | a 0.20 um line centred at x = 6.245 um that ends at the top side |
+| VDD | supply | Metal1 | the rail from y = 4.305 to 4.905 um, across the whole width |
+| VRET | supply | Metal3 | a 0.50 um line centred at x = 19.235 um that ends at the top side |
+| VDDA | supply | Metal2 | the bar from y = 0 to 1.2 um, across the whole width |
+| VSS | ground | Metal1 | the rail from y = 7.99 to 8.59 um, across the whole width |
+
+GH and GR are labelled on Metal2 on their tracks (y = 2.75 um) so that benches can probe them. The cell's only Metal3 is the vertical lines of the logic (x = 6.145 to 14.475 um), which stop at the nmos row apart from SLEEP, and the VRET line. The tile can therefore bring its own Metal3 straps down onto the bar elsewhere, for instance over the header.
