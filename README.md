@@ -31,7 +31,7 @@ The flow of the design names the commands below. Those not built yet are rows of
 |---|---|---|
 | `blemra size cell11t --corners ... --temps ... --trials 60 --seed 7`, `make size` | `.venv/bin/python -m blemra size ...` and `make size`, below | |
 | `blemra cell cell11t --sizes FILE -o build/cell11t.gds` | `python3 -m blemra cell ...`, as above | |
-| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | without `--header`, `python3 -m blemra array ...` draws core8x8, as above; the periphery, the supply switch and `--header` are not built | `blemra:tile` |
+| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | without `--header`, `python3 -m blemra array ...` draws core8x8, as above; the column periphery and `--header` are not built, and the supply switch is drawn as a cell of its own (`blemra cell pswitch`) | `blemra:tile` |
 | `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t and core8x8 today) | `blemra:tile` for arr8x8 |
 | `blemra check lvs GDS` | `signoff run signoff/sram11t.toml --only lvs` | `blemra:tile` for arr8x8 |
 | `blemra check pex GDS` | `signoff run signoff/sram11t.toml --only pex`, or `signoff extract signoff/sram11t.toml cell11t` for the netlist alone | `blemra:tile` for arr8x8 |
