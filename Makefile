@@ -3,13 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
 SIZES := tests/cases/sizes_cell11t.json
+PERIPHERY := tests/cases/sizes_periphery.json
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
 .PHONY: all layouts test unit signoff size clean
 
 all: $(VENV)/installed layouts
 
-layouts: build/cell11t.gds build/core8x8.gds
+layouts: build/cell11t.gds build/core8x8.gds build/colper.gds
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -20,6 +21,9 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) cell cell11t --sizes $(SIZES) -o build/cell11t.gds
+
+build/colper.gds build/spice/colper.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) schematic/colper.spice
+	$(BLEMRA) cell colper --sizes $(SIZES) --periphery $(PERIPHERY) -o build/colper.gds
 
 build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds

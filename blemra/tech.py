@@ -67,6 +67,7 @@ NW_NACT_SPACE = 0.31  # NW.d, NWell to N+ Activ outside it
 NW_TIE_ENCLOSURE = 0.24  # NW.e, NWell around its N+ tie
 NW_PTIE_SPACE = 0.24  # NW.f, NWell to a P+ substrate tie
 PSD_WIDTH = 0.31  # pSD.a
+PSD_ENCLOSURE = 0.18  # pSD.c, around P+ Activ in NWell; the pmos PCell draws it
 PSD_PACT_ENCLOSURE = 0.03  # pSD.c1, around a P+ tie in PWell
 PSD_NACT_SPACE = 0.18  # pSD.d, to unrelated N+ Activ in PWell
 PSD_NGATE_SPACE = 0.30  # pSD.j, to an NFET gate

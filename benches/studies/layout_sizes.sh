@@ -32,6 +32,7 @@ for sizes in "$scratch"/random_*.json tests/cases/layout/*.json; do
     echo "== $name: $(python3 -c "import json, sys; print(json.load(open(sys.argv[1]))['width_um'])" "$sizes")"
     PYTHONPATH=. python3 -m blemra cell cell11t --sizes "$sizes" -o build/cell11t.gds
     PYTHONPATH=. python3 -m blemra array cell11t --rows 8 --cols 8 --sizes "$sizes" -o build/core8x8.gds
+    PYTHONPATH=. python3 -m blemra cell colper --sizes "$sizes" -o build/colper.gds
     if ! signoff run signoff/sram11t.toml --only drc,lvs -j "$jobs" > "$scratch/$name.log" 2>&1; then
         failed+=("$name")
     fi

@@ -110,6 +110,18 @@ def plan(widths, gate_length=tech.GAT_WIDTH):
     return Plan(width, height, centre, {"start": starts, "read": read}, levels)
 
 
+def bitlines(widths):
+    """The x of the Metal3 lines BL, BLB and RBL, in um, where build draws them: over M5's left column, M6's
+    right column and M11's left column."""
+    layout = plan(widths)
+    starts = {name: layout.centre + value for name, value in layout.rows["start"].items()}
+    access = tech.footprint(widths["M5_M6"])["columns"]
+    m11 = read_stack(widths, starts["M11"], 0.0)["M11"]
+    return {"BL": round(round(starts["M5"], 3) + sum(access[0]) / 2, 3),
+            "BLB": round(round(starts["M6"], 3) + sum(access[1]) / 2, 3),
+            "RBL": round(m11.column("left").center().x, 3)}
+
+
 def build(cell, widths, pcells=True):
     """Draw cell11t into cell. widths: the eight widths of a checked sizes file, in um."""
     layout = plan(widths)

@@ -1,6 +1,6 @@
 # arr8x8
 
-arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core, core8x8, is drawn and signed off as a cell of its own. The column periphery, the supply switch and the assembled tile come later and are listed under `blemra:tile` in signoff/pending.
+arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core, core8x8, and the column periphery, colper, are drawn and signed off as cells of their own. The supply switch and the assembled tile come later and are listed under `blemra:tile` in signoff/pending.
 
 ## core8x8
 
@@ -51,3 +51,36 @@ At the sized widths the cell pitch is 4.51 um by 4.39 um. The rows and strap col
 The strap column and ring do not depend on the widths, so the core follows the cell's pitch. benches/studies/layout_sizes.sh draws core8x8 at the fourteen width sets of the layout study (from 0.15 to 2.0 um) and runs drc and lvs on each. All fourteen passed, with cores from 1519.6 to 2746.7 um2. The study is not part of CI.
 
 Signoff runs drc, lvs and pex on all cells at once. With core8x8 they took 5 s, 1 s and 1 s, and the three checks together 5.0 to 5.2 s of wall time in three runs of `signoff run signoff/sram11t.toml --only drc,lvs,pex`. The same runs with core8x8 taken out of the configuration took 4.2 to 5.2 s, so the core adds less than a second to CI.
+
+## colper
+
+colper holds one column's write driver, RBL precharge and sense (schematic/colper.spice), sized by the colper object of tests/cases/sizes_periphery.json. `blemra cell colper -o build/colper.gds` draws it with blemra/cells/colper.py under a bitcell column of the widths given by `--sizes`, and writes its netlist to build/spice/colper.spice.
+
+### Floorplan
+
+The cell is exactly one bitcell pitch wide (4.51 um at the sized widths) and 9.125 um high. From the bottom it contains:
+
+- the VSS rail on a P+ substrate tie;
+- one row with the four nmos, the write pair sharing its source;
+- the lower side of an N+ tap ring, with the inverters' gate contacts on two levels on each side of it;
+- inside the ring, the pmos of the three inverters, the VDD strap, the keeper, the PRE_N line and the precharge device.
+
+The nmos and pmos of each inverter stand at the same x. Their drains share a vertical Metal3 line, and their gates are joined on Metal3 (DIN, RBL) or on short Metal2 spurs beside the rows (BLB, SENSE), so only Metal3 crosses the ring. The ring's vertical sides are centred on x = 0 and x = W, so neighbouring colpers share them, and the n-well reaches NW.e past them. The bounding box is therefore 5.29 um wide, 48.3 um2 at the sized widths.
+
+### Ports
+
+| port | layer | where (sized widths) |
+|---|---|---|
+| BL, BLB, RBL | Metal3, 0.20 um | vertical, out at the top edge at the x of cell11t's bitlines (0.255, 4.255 and 2.62 um) |
+| DIN, DOUT | Metal3, 0.20 um | vertical, out at the bottom edge at x = 1.02 and 3.19 um |
+| PRE_N | Metal2, 0.20 um | horizontal from x = 0 to W at y = 6.93 um |
+| VDD | Metal1 | the 0.34 um strap at y = 5.42 um and the ring |
+| VSS | Metal1 | the 0.34 um rail at y = 0.18 um |
+
+The inner node SENSE is labelled on Metal1 for probes. The rails and PRE_N join by abutment at pitch W. Across a strap column of the tile they must be carried by the tile, and each colper closes its own ring.
+
+### Sign-off
+
+signoff finds no DRC violation in colper, matches its 10 devices and 8 ports with sizes, and extracts 11.2 fF of wiring. Of that, 3.0 fF is on RBL, with 1.0 fF to SENSE along the parallel Metal3 lines. The colper geometry depends on the bitcell widths only through the pitch and the bitline positions, which take six distinct values across the sizing range, and colper passes drc and lvs at all six. benches/studies/layout_sizes.sh draws colper at each of its sets as well.
+
+A periphery size that does not fit the pitch (a keeper longer than 2.93 um at the narrowest pitch of 4.39 um, or a narrow SENSE_P or write pair at the pitches whose RBL lies at 2.56 um) stops the command with an error.
