@@ -10,7 +10,7 @@ SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
 all: $(VENV)/installed layouts
 
-layouts: build/cell11t.gds build/core8x8.gds build/pswitch.gds
+layouts: build/cell11t.gds build/core8x8.gds build/colper.gds build/pswitch.gds build/arr8x8.gds
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -22,11 +22,17 @@ $(VENV)/installed: pyproject.toml
 build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) cell cell11t --sizes $(SIZES) -o build/cell11t.gds
 
+build/colper.gds build/spice/colper.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) schematic/colper.spice
+	$(BLEMRA) cell colper --sizes $(SIZES) --periphery $(PERIPHERY) -o build/colper.gds
+
 build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds
 
 build/pswitch.gds build/spice/pswitch.spice &: $(SOURCES) schematic/pswitch.spice $(PERIPHERY)
 	$(BLEMRA) cell pswitch --periphery $(PERIPHERY) -o build/pswitch.gds
+
+build/arr8x8.gds build/spice/arr8x8.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) schematic/colper.spice schematic/pswitch.spice
+	$(BLEMRA) array cell11t --rows 8 --cols 8 --header --sizes $(SIZES) --periphery $(PERIPHERY) -o build/arr8x8.gds
 
 # SIZING
 # the full study, outside CI; it rewrites the committed sizes file
