@@ -21,8 +21,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `python3 -m blemra cell pswitch -o build/pswitch.gds` | the supply switch (doc/arr8x8.md) from the pswitch sizes of `--periphery` (tests/cases/sizes_periphery.json by default), and its netlist in `build/spice/pswitch.spice` |
 | `python3 -m blemra cell colper -o build/colper.gds` | the column periphery under one bitcell column (doc/arr8x8.md), and its netlist in `build/spice/colper.spice`; the pitch follows `--sizes` and the devices `--periphery` (default `tests/cases/sizes_periphery.json`) |
 | `python3 -m blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` | the 8x8 cell core with its strap columns and guard ring (doc/arr8x8.md), and its netlist in `build/spice/core8x8.spice`; `--sizes` defaults to `tests/cases/sizes_cell11t.json` |
+| `python3 -m blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | the tile: the core, a colper under each column and pswitch inside an outer guard ring (doc/arr8x8.md), and its netlist in `build/spice/arr8x8.spice`, typed out from the three templates; `--periphery` defaults to `tests/cases/sizes_periphery.json` |
 
-The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.
+The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. The periphery's sizes file (tests/cases/sizes_periphery.json, hand-set) holds the colper and pswitch sizes; a file without the part a command draws, or with a size off the grid or out of range, is refused in the same way, and so is `--periphery` without `--header`. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.
 
 ## Commands of the flow
 
@@ -32,12 +33,10 @@ The flow of the design names the commands below. Those not built yet are rows of
 |---|---|---|
 | `blemra size cell11t --corners ... --temps ... --trials 60 --seed 7`, `make size` | `.venv/bin/python -m blemra size ...` and `make size`, below | |
 | `blemra cell cell11t --sizes FILE -o build/cell11t.gds` | `python3 -m blemra cell ...`, as above | |
-| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | without `--header`, `python3 -m blemra array ...` draws core8x8, as above; the column periphery and `--header` are not built, and the supply switch is drawn as a cell of its own (`blemra cell pswitch`) | `blemra:tile` |
-| `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t and core8x8 today) | `blemra:tile` for arr8x8 |
-| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | without `--header`, `python3 -m blemra array ...` draws core8x8, and `blemra cell colper` the column periphery, as above; the supply switch and `--header` are not built | `blemra:tile` |
-| `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t, core8x8 and colper today) | `blemra:tile` for arr8x8 |
-| `blemra check lvs GDS` | `signoff run signoff/sram11t.toml --only lvs` | `blemra:tile` for arr8x8 |
-| `blemra check pex GDS` | `signoff run signoff/sram11t.toml --only pex`, or `signoff extract signoff/sram11t.toml cell11t` for the netlist alone | `blemra:tile` for arr8x8 |
+| `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | `python3 -m blemra array ... --header`, as above | |
+| `blemra check drc GDS` | `signoff run signoff/sram11t.toml --only drc`, on every cell of the configuration (cell11t, core8x8, colper, pswitch and arr8x8); arr8x8's density rules wait for its fill | `blemra:density` |
+| `blemra check lvs GDS` | `signoff run signoff/sram11t.toml --only lvs` | |
+| `blemra check pex GDS` | `signoff run signoff/sram11t.toml --only pex`, or `signoff extract signoff/sram11t.toml CELL` for one netlist alone | |
 | `blemra bench NAME --corner ss --temp 125 [--extracted]` | `python3 -m blemra bench ...`, below | |
 | `blemra views arr8x8` | not built | `blemra:views` |
 | `make mc` | not built | `blemra:mc` |

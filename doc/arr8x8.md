@@ -1,6 +1,41 @@
 # arr8x8
 
-arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one periphery cell per column and the supply switch. Its core core8x8, the column periphery colper and the supply switch pswitch are drawn and signed off as cells of their own, and so is the assembled tile.
+arr8x8 is the 8x8 tile of the first release: 64 cell11t bitcells, one column periphery cell (colper) under each column and the supply switch (pswitch). `blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` draws it and writes its netlist to build/spice/arr8x8.spice. The core core8x8, colper and pswitch are also drawn and signed off as cells of their own.
+
+## The tile
+
+### Floorplan
+
+The core is drawn into the tile by the same Tiler as core8x8, with its strap columns and its own P+ guard ring. From the bottom up the tile holds:
+
+- the periphery row, one colper at the x of each column, 1.0 um below the core's ring. The core's BL, BLB and RBL lines run straight down on Metal3 into the colpers. Across the three strap columns the tile carries colper's Metal1 and Metal2 lines (VSS, VDD, PRE_N and the sides of the n-tap rings), so that the row's rails are continuous;
+- the core, as in core8x8 below;
+- the VDDA bus, 1.2 um of Metal2 across the tile 0.6 um above the core's ring. The three VDDA straps of the core climb to it on Metal3 and join it with Via2;
+- pswitch at the right, whose own VDDA bar is part of the bus.
+
+A Metal3 riser 1.0 um wide runs up the right side between the core's ring and the outer ring, and carries VDD from the periphery's rail to the switch's VDD rail. A closed P+ tap ring encloses everything 0.6 um outside it. Every VSS rail of the core, the periphery's VSS rail and the switch's VSS rail join it on Metal1. Each n-well region of the periphery is enclosed by its own n-tap ring (colper's on VDD, pswitch's on VDD and on VDDA).
+
+### Ports
+
+| port | direction | layer | where |
+|---|---|---|---|
+| WL[7:0], RWL[7:0] | input | Metal2 | out across the left side of the outer ring, at each row's height |
+| DIN[7:0], DOUT[7:0] | input, output | Metal3 | out across the bottom of the outer ring, under their colper |
+| PRE_N | input | Metal2 | the periphery row's line, out across the left side |
+| SLEEP | input | Metal3 | the switch's line, out across the top |
+| VDD | supply | Metal3 | the riser on the right side |
+| VRET | supply | Metal3 | the switch's 0.5 um line, out across the top |
+| VSS | ground | Metal1 | the outer ring |
+
+VDDA, BL, BLB and RBL are inner nets. The top cell labels only the ports above; the cells keep their own labels for probes (Q, QB, N, G8 and G9 of each bitcell, SENSE of each colper, GH and GR of the switch).
+
+### Size
+
+At the committed sizes the tile is 45.54 um wide and 58.10 um high, 2645.6 um2 (arr8x8.area_um2), or 41.3 um2 per bit. The core takes 1558.3 um2 of it (24.3 um2 per bit). The periphery row adds 9.1 um of height and the VDDA bus and switch 10.4 um. The area to the left of the switch, about 20 um by 9 um, is empty.
+
+### Sign-off
+
+signoff finds no DRC violation in arr8x8 without its density rules (the tile's fill is still to come, `blemra:density` in signoff/pending), matches all 811 devices and 37 ports with their sizes, and extracts 575 fF of wiring, 128 fF more than core8x8.
 
 ## core8x8
 
@@ -46,7 +81,7 @@ At the sized widths the cell pitch is 4.51 um by 4.39 um. The rows and strap col
 
 ### Sign-off
 
-`signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 450.5 fF of wiring capacitance, 36 fF more than 64 times the lone cell's 6.47 fF, for the straps, the ring and the rails and wordlines in the strap columns.
+`signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 446.8 fF of wiring capacitance, 37.8 fF more than 64 times the lone cell's 6.391 fF, for the straps, the ring and the rails and wordlines in the strap columns.
 
 The strap column and ring do not depend on the widths, so the core follows the cell's pitch. benches/studies/layout_sizes.sh draws core8x8 at the fourteen width sets of the layout study (from 0.15 to 2.0 um) and runs drc and lvs on each. All fourteen passed, with cores from 1519.6 to 2746.7 um2. The study is not part of CI.
 
