@@ -106,8 +106,16 @@ These are the findings DR1 to DR10 of the design review.
        reads wrong, and the user's load on DOUT sits on the keeper gate.
      - A second inverter drives DOUT, and the keeper is gated from the
        internal sense node.
-     - Not built yet: ``sram11t:spec:read_correct`` and
-       ``sram11t:spec:pattern_errors``, with the tile in ``blemra:tile``.
+     - colper (schematic/colper.spice) has a skewed inverter from RBL to
+       SENSE, which gates the 0.15/2 um keeper and the output inverter that
+       drives DOUT, and LVS holds the drawn colper and arr8x8 to it.
+       tests/test_colper_levels.py runs the extracted colper at tt_27 with
+       RBL held low and high: DOUT follows RBL (a stored 0 gives DOUT low),
+       SENSE is its inverse, and DOUT falls once RBL drops below 656 mV.
+       The sizing column (benches/column.sp) has the same periphery, and a
+       test holds its sizes equal to colper's. The read and pattern benches
+       on the tile, which judge DOUT against the stored data, are not built
+       yet (``sram11t:spec:read_correct``, ``sram11t:spec:pattern_errors``).
    * - DR5
      - medium
      - A write bench that only pulls Q down misses a weak write on the other
