@@ -240,12 +240,16 @@ The second review of the plan raised three further cases.
        floating near 1.2 V in sleep. The data lives on stored charge for the
        short sleep interval of a bench, so the pattern and wake benches
        still pass.
-     - not built yet
+     - bench built, schematic only
      - A DC operating point of the tile with SLEEP high at every corner must
        put VDDA within 20 mV of VRET. The sleep intervals of the pattern and
        wake benches start from that settled state.
-     - The tile does not exist, so nothing was simulated. The rule is part
-       of ``blemra:tile`` and of the pattern and wake rows.
+     - benches/sleep.sp and the row sleep_offset. On the schematic tile the
+       offset is at most 0.75 mV (ff_125). With the retention switch gated
+       from the inverse of GR, VDDA settles at 99.9 mV at tt_27 and the
+       bench fails (benches/studies/sleep_wrong_sense.py). The row waits
+       for the tile's layout in ``sram11t:spec:sleep_offset``, and the
+       pattern and wake benches are not built yet.
    * - S3
      - low
      - The leakage row sets every terminal to 0.6 V. In the sleeping tile,

@@ -1,0 +1,11 @@
+* arr8x8 stand-in with no DC path at VDDA: a current source charges it and nothing else holds it
+
+.include stubs.inc
+
+.subckt arr8x8 WL[7] WL[6] WL[5] WL[4] WL[3] WL[2] WL[1] WL[0] RWL[7] RWL[6] RWL[5] RWL[4] RWL[3] RWL[2] RWL[1] RWL[0]
++ DIN[7] DIN[6] DIN[5] DIN[4] DIN[3] DIN[2] DIN[1] DIN[0] PRE_N DOUT[7] DOUT[6] DOUT[5] DOUT[4] DOUT[3] DOUT[2] DOUT[1] DOUT[0]
++ SLEEP VDD VRET VSS
+.include stub_nets.inc
+Icharge VDD VDDA 1n
+Cvdda VDDA VSS 1p
+.ends arr8x8
