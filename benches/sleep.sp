@@ -87,9 +87,10 @@ echo "vdd_sleep_na = $&vdd_sleep_na"
 echo "vret_sleep_na = $&vret_sleep_na"
 
 * RETENTION STATE
-* A latch that lost its nodeset settles near half VDDA, so every Q must end
-* within a tenth of VDDA of its rail. Every keeper must hold its RBL high, so
-* every DOUT is high.
+* A latch counts as holding its data when Q ends within a tenth of VDDA of
+* the rail the pattern puts it on; one that lost it settles near half VDDA or
+* on the other rail. Every keeper must hold its RBL high, so every DOUT is
+* high, or the run does not stand for the sleeping tile.
 let level = v(xdut.vdda)
 let lost = 0
 foreach node xdut.xr0c0.q xdut.xr0c2.q xdut.xr0c4.q xdut.xr0c6.q
@@ -122,15 +123,12 @@ foreach node dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
     let low = low + 1
   end
 end
-if lost > 0
-  echo sleep: $&lost latches do not hold the checkerboard
-end
 if low > 0
   echo sleep: $&low DOUT are not high
-end
-if lost + low > 0
   quit 1
 end
+let data_errors = lost
+echo "data_errors = $&data_errors"
 .endc
 
 .end

@@ -14,7 +14,7 @@ PIECES = ROOT / "tests" / "cases" / "sleep" / "pieces.sp"
 CASES = ROOT / "tests" / "cases" / "sleep"
 CONFIG = ROOT / "signoff" / "sram11t.toml"
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
-FIGURES = {"vdda_mv", "vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na"}
+FIGURES = {"vdda_mv", "vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na", "data_errors"}
 ROWS = COLUMNS = 8
 DIN = 0xAA  # the word on DIN[7:0] in the bench
 VRET = 0.6
@@ -90,10 +90,18 @@ def assert_refused(folder, message, cells="rails.spice", **params):
     assert message in (Path(folder) / "run.log").read_text()
 
 
-def offset_row():
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == "sleep_offset"]
-    assert len(rows) == 1 and rows[0]["figure"] == "sleep.vdda_offset_mv"
+def row_max(name, figure):
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == name]
+    assert len(rows) == 1 and rows[0]["figure"] == figure
     return rows[0]["max"]
+
+
+def offset_row():
+    return row_max("sleep_offset", "sleep.vdda_offset_mv")
+
+
+def data_row():
+    return row_max("sleep_data", "sleep.data_errors")
 
 
 @pytest.mark.parametrize("gap, offset_mv, within", [
@@ -133,11 +141,10 @@ def test_header_leak_makes_vret_sink(tmp_path):
     (3, 4, 0.91, True), (3, 4, 0.89, False),  # a stored 1
 ])
 def test_latch_off_its_rail(tmp_path, row, column, level, held):
-    params = dict(odd_row=row, odd_col=column, odd_level=level)
-    if held:
-        assert set(run_stand_in(tmp_path, **params)) == FIGURES
-    else:
-        assert_refused(tmp_path, "sleep: 1 latches do not hold the checkerboard", **params)
+    figures = run_stand_in(tmp_path, odd_row=row, odd_col=column, odd_level=level)
+    assert set(figures) == FIGURES
+    assert figures["data_errors"] == (0 if held else 1)
+    assert (figures["data_errors"] <= data_row()) == held
 
 
 @pytest.mark.parametrize("level, high", [(0.91, True), (0.89, False)])
@@ -244,6 +251,7 @@ def test_tile_at_tt_27(tile_at_tt_27):
     figures, _ = tile_at_tt_27
     assert set(figures) == FIGURES
     assert figures["vdda_offset_mv"] <= offset_row()
+    assert figures["data_errors"] == 0
 
 
 def test_pieces_hold_their_data(tile_at_tt_27):
