@@ -14,7 +14,8 @@ PIECES = ROOT / "tests" / "cases" / "sleep" / "pieces.sp"
 CASES = ROOT / "tests" / "cases" / "sleep"
 CONFIG = ROOT / "signoff" / "sram11t.toml"
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
-FIGURES = {"vdda_mv", "vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na", "data_errors"}
+FIGURES = {"vdda_mv", "vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na", "data_errors",
+           "rbl_lost"}
 ROWS = COLUMNS = 8
 DIN = 0xAA  # the word on DIN[7:0] in the bench
 VRET = 0.6
@@ -149,10 +150,10 @@ def test_latch_off_its_rail(tmp_path, row, column, level, held):
 
 @pytest.mark.parametrize("level, high", [(0.91, True), (0.89, False)])
 def test_dout_off_its_rail(tmp_path, level, high):
-    if high:
-        assert set(run_stand_in(tmp_path, dout_level=level)) == FIGURES
-    else:
-        assert_refused(tmp_path, "sleep: 1 DOUT are not high", dout_level=level)
+    figures = run_stand_in(tmp_path, dout_level=level)
+    assert set(figures) == FIGURES
+    assert figures["rbl_lost"] == (0 if high else 1)
+    assert (figures["rbl_lost"] <= row_max("sleep_rbl", "sleep.rbl_lost")) == high
 
 
 # BAD INPUT
@@ -251,7 +252,7 @@ def test_tile_at_tt_27(tile_at_tt_27):
     figures, _ = tile_at_tt_27
     assert set(figures) == FIGURES
     assert figures["vdda_offset_mv"] <= offset_row()
-    assert figures["data_errors"] == 0
+    assert figures["data_errors"] == 0 and figures["rbl_lost"] == 0
 
 
 def test_pieces_hold_their_data(tile_at_tt_27):
