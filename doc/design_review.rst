@@ -248,16 +248,24 @@ The second review of the plan raised three further cases.
        floating near 1.2 V in sleep. The data lives on stored charge for the
        short sleep interval of a bench, so the pattern and wake benches
        still pass.
-     - bench built, schematic only
+     - fixed for the DC point; the pattern and wake benches are not built
      - A DC operating point of the tile with SLEEP high at every corner must
        put VDDA within 20 mV of VRET. The sleep intervals of the pattern and
        wake benches start from that settled state.
-     - benches/sleep.sp and the row sleep_offset. On the schematic tile the
-       offset is at most 0.75 mV (ff_125). With the retention switch gated
-       from the inverse of GR, VDDA settles at 99.9 mV at tt_27 and the
-       bench fails (benches/studies/sleep_wrong_sense.py). The row waits
-       for the tile's layout in ``sram11t:spec:sleep_offset``, and the
-       pattern and wake benches are not built yet.
+     - benches/sleep.sp finds the DC point of the extracted arr8x8 with
+       SLEEP high and a stored checkerboard at all 15 corners. Our own rows
+       hold VDDA within 20 mV of VRET (sleep_offset), every latch on its
+       data (sleep_data) and every RBL held high (sleep_rbl). In
+       ``signoff run signoff/sram11t.toml`` the worst offset is 0.735 mV at
+       ff_125, with no latch or RBL lost. The planted fault
+       tests/faults/retention_wrong_sense.patch feeds the retention gate's
+       NAND from SLEEPB, so the switch never closes. VDDA then floats down,
+       not up, to 42 to 284 mV, because the cells leak more than the
+       header's off current. Both entries are caught, sleep_offset with
+       315.8 to 557.9 mV at all 15 corners and sleep_data with up to 48
+       latches lost at 11 corners. The pattern and wake benches, whose
+       sleep must start from this state, are not built yet
+       (``sram11t:spec:pattern_errors``, ``blemra:stretch:wake_read``).
    * - S3
      - low
      - The leakage row sets every terminal to 0.6 V. In the sleeping tile,

@@ -59,7 +59,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | leak | benches/leak.sp, benches/leak_post.py | leak_q0_na, leak_q1_na, leak_read0_na (each the worse bitline polarity), hold_leak_na (the worst state) |
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
 | column (blemra size only, not in the configuration) | benches/column.sp | rbl_100mv_ps, dout_ps, dout_errors, dout_errors_guard, rbl_dip_mv |
-| sleep (arr8x8, which is not yet a cell of the configuration) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, VRET negative when it sinks) |
+| sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, VRET negative when it sinks), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
 
 ## Folders
 

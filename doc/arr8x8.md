@@ -37,6 +37,29 @@ At the committed sizes the tile is 45.54 um wide and 58.10 um high, 2645.6 um2 (
 
 signoff finds no DRC violation in arr8x8 without its density rules (the tile's fill is still to come, `blemra:density` in signoff/pending), matches all 811 devices and 37 ports with their sizes, and extracts 575 fF of wiring, 128 fF more than core8x8.
 
+### The supply switch in the tile
+
+The header's eight 1 um fingers are sized for a full-row write and for the wake. On the tile schematic, a write that flips all eight bits of a row drops VDDA by 36 to 42 mV at seven corners, inside the 60 mV that the pattern bench's own row will allow, and VDDA is back within 20 mV of VDD 0.31 to 0.50 ns after SLEEP falls (benches/studies/header_droop.md). The 2 um retention switch pulls VDDA down to VRET within 20 mV 1.2 to 3.4 ns after SLEEP rises there. In the extracted pswitch the header's gate rises 192 to 299 ps before the retention switch's gate falls, and the retention gate rises 213 to 325 ps before the header's falls (benches/studies/pswitch_edges.md).
+
+### The sleep point
+
+benches/sleep.sp finds the DC point of the extracted tile with SLEEP high, VRET at 0.6 V, every wordline low, PRE_N high, DIN at 0xAA and a checkerboard stored in the latches (case S2 of the design review). It prints VDDA's distance from VRET, what VDD and VRET deliver, the latches that lost their data and the columns whose DOUT is not high. Three rows of our own in signoff/sram11t.toml hold them at every corner: sleep_offset (at most 20 mV), sleep_data and sleep_rbl (none). The sleep current is a stretch row at tt_27.
+
+In `signoff run signoff/sram11t.toml` every latch and every RBL held at all 15 corners, and the offset stayed under 1 mV:
+
+| corner | VDDA from VRET (mV) | from VDD (nA) | from VRET (nA) | together (nA) |
+|---|---|---|---|---|
+| tt_27 | 0.003 | 2.239 | 0.679 | 2.918 |
+| ss_m40 | 0.0001 | 0.113 | 0.012 | 0.124 |
+| ss_125 | 0.024 | 15.43 | 4.33 | 19.76 |
+| ff_125 | 0.735 | 564.0 | 302.4 | 866.3 |
+| sf_125 | 0.115 | 174.9 | 39.3 | 214.2 |
+| fs_125 | 0.419 | 113.9 | 95.8 | 209.7 |
+
+VRET sources current at every corner, so the header's off current never exceeds what the cells draw. Most of the sleep current comes from VDD, because the periphery and the switch's gates stay on VDD.
+
+tests/test_sleep.py checks the tt_27 figures against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers (0.026 nA each). The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The sums give 2.239 nA from VDD, 0.676 nA from VRET and 2.915 nA together, within 0.5 % of the tile, and the test allows 15 %.
+
 ## core8x8
 
 `blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` draws the core with the Tiler (blemra/prim/tiler.py) and writes its netlist to build/spice/core8x8.spice. The netlist is typed out by blemra/netlist.py from the hand-written cell11t template, so it shares no code with the layout generators. Each of the 64 cells is an instance of the cell11t layout, and LVS compares all 704 devices against the schematic with their sizes.
