@@ -27,7 +27,7 @@ The guard band is 15 % of each limit. Two rows need a word:
 - read_snm_ratio cannot pass 100 %, so 90 % raised by 15 % could never be met. Its band is taken off the distance to 100 % instead (90 + 0.15 x 10 = 91.5 %).
 - read_correct counts errors, whose limit of 0 has no band. The column samples DOUT at 85 % of the read window for this row (dout_errors_guard), which is the same 15 % taken from the time the read has.
 
-The tile's read bench does not exist yet, so benches/column.sp stands in for rbl_swing and read_correct. It holds two 8-row columns with a kit precharge, sense, keeper and output inverter (doc/cell11t.md), and RBL carries the wire capacitance of blemra/tech.py over the core's height from ring to ring (172 aF/um, 6.19 fF at the first sizes, within 10 % of every RBL in the extracted core8x8, as tests/test_size.py checks). The pattern and wake rows run on the winning sizes only, and the stretch rows gate nothing. The sizes file lists these rows under left_out with the reason.
+The tile's read bench does not exist yet, so benches/column.sp stands in for rbl_swing and read_correct. It holds two 8-row columns with a kit precharge, sense, keeper and output inverter (doc/cell11t.md), and RBL carries the wire capacitance of blemra/tech.py over the core's height from ring to ring (172 aF/um, 6.19 fF at the first sizes, within 10 % of every RBL in the extracted core8x8, as tests/test_size.py checks). The column's periphery has the sizes that colper is drawn with (tests/cases/sizes_periphery.json), and tests/test_column.py holds the two equal. The extracted arr8x8 puts 8.97 fF of wire on each RBL, and with that load the column reads 856.8 ps at ss_m40 on the sized cell, past the guarded 850 ps; the study has not been run again with it (`blemra:sizing`). The pattern and wake rows run on the winning sizes only, and the stretch rows gate nothing. The sizes file lists these rows under left_out with the reason.
 
 Each constraint is the row's excess over its guarded bound divided by that bound, so that rows in ps and in mV weigh alike when TPE ranks infeasible trials. A figure that a run does not print, or prints as something other than a finite number, gives the row a violation of 1000, so that trial is infeasible. ngspice exits 0 after a failed measure and prints an empty value, which is never read as 0 (DR6). A run that ngspice or a post script ends with an error also leaves its figures missing and is listed in the trial's errors.
 
