@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -89,3 +90,29 @@ def test_not_an_object(tmp_path):
 def test_unknown_cell():
     with pytest.raises(sizes.SizesError, match="no cell"):
         sizes.load(FIRST, "nocell")
+
+
+# PERIPHERY
+PERIPHERY_FILE = Path(__file__).resolve().parent / "cases" / "sizes_periphery.json"
+
+
+@pytest.mark.parametrize("part, name, value, accepted", [
+    ("colper", "PRECHARGE", 2.0, True), ("colper", "PRECHARGE", 2.01, False),
+    ("colper", "SENSE_N", 0.15, True), ("colper", "SENSE_N", 0.14, False),
+    ("colper", "KEEPER_L", 5.0, True), ("colper", "KEEPER_L", 5.01, False),
+    ("colper", "KEEPER_L", 0.13, True), ("colper", "KEEPER_L", 0.12, False),
+    ("pswitch", "HEADER", 1.0, True), ("pswitch", "HEADER", 1.005, False),
+])
+def test_periphery_limits(part, name, value, accepted):
+    data = json.loads(PERIPHERY_FILE.read_text())
+    data[part][name] = value
+    if accepted:
+        assert sizes.check_periphery(data, (part,))[part][name] == value
+    else:
+        with pytest.raises(sizes.SizesError):
+            sizes.check_periphery(data, (part,))
+
+
+def test_periphery_part_that_does_not_exist():
+    with pytest.raises(sizes.SizesError, match="no periphery part 'nopart'"):
+        sizes.check_periphery(json.loads(PERIPHERY_FILE.read_text()), ("nopart",))

@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `python3 -m blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` | the 8x8 cell core with its strap columns and guard ring (doc/arr8x8.md), and its netlist in `build/spice/core8x8.spice`; `--sizes` defaults to `tests/cases/sizes_cell11t.json` |
 | `python3 -m blemra array cell11t --rows 8 --cols 8 --header -o build/arr8x8.gds` | the tile: the core, a colper under each column and pswitch inside an outer guard ring (doc/arr8x8.md), and its netlist in `build/spice/arr8x8.spice`, typed out from the three templates; `--periphery` defaults to `tests/cases/sizes_periphery.json` |
 
-The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. The periphery's sizes file (tests/cases/sizes_periphery.json, hand-set) holds the colper and pswitch sizes; a file without the part a command draws, or with a size off the grid or out of range, is refused in the same way, and so is `--periphery` without `--header`. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.
+The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. The periphery's sizes file (tests/cases/sizes_periphery.json, fixed sizes outside the sizing study) holds the colper and pswitch sizes; a file without the part a command draws, or with a size off the grid or out of range, is refused in the same way, and so is `--periphery` without `--header`. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.
 
 ## Commands of the flow
 
