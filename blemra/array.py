@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from blemra import tech
-from blemra.cells import cell11t
+from blemra.cells import cell11t, colper, pswitch
 from blemra.prim import Tiler, draw
 from blemra.prim.tapring import ring as tap_ring
 from blemra.prim.tiler import RING_WIDTH, STRAP_COLUMN, STRAP_WIDTH, STRAPS, through_lines
@@ -26,15 +26,21 @@ def supported(cell, rows, cols):
     return None
 
 
-def build_core(layout, widths, rows, cols):
-    """The cell core: rows x cols of cell11t with strap columns and the guard ring. Returns the top cell."""
+def place_core(layout, widths, rows, cols, top, column_ports, strap_labels=True):
+    """rows x cols of cell11t with strap columns and the guard ring, drawn into top. Returns the bitcell, its
+    plan and the Tiler."""
     cell = layout.create_cell("cell11t")
     plan = cell11t.build(cell, widths)
-    top = layout.create_cell(name(rows, cols))
     tiler = Tiler(plan.width, plan.height, rows, cols)
-    tiler.draw(top, cell, {"VSS": (0.0, "p"), "VDDA": (plan.height, "n")}, ROW_PORTS, COLUMN_PORTS)
-    return top
+    tiler.draw(top, cell, {"VSS": (0.0, "p"), "VDDA": (plan.height, "n")}, ROW_PORTS, column_ports, strap_labels)
+    return cell, plan, tiler
 
+
+def build_core(layout, widths, rows, cols):
+    """The cell core. Returns the top cell."""
+    top = layout.create_cell(name(rows, cols))
+    place_core(layout, widths, rows, cols, top, COLUMN_PORTS)
+    return top
 
 
 # TILE
@@ -68,13 +74,8 @@ def via2_up(top, x, y0, y1):
 
 def build_tile(layout, widths, periphery, rows, cols):
     """The tile: the core, a colper under each column and the supply switch. Returns the top cell."""
-    from blemra.cells import colper, pswitch
-
-    cell = layout.create_cell("cell11t")
-    plan = cell11t.build(cell, widths)
     top = layout.create_cell(name(rows, cols, header=True))
-    tiler = Tiler(plan.width, plan.height, rows, cols)
-    tiler.draw(top, cell, {"VSS": (0.0, "p"), "VDDA": (plan.height, "n")}, ROW_PORTS, (), strap_labels=False)
+    cell, plan, tiler = place_core(layout, widths, rows, cols, top, (), strap_labels=False)
     margin, right, height = tiler.margin, tiler.total_width, tiler.total_height
     cell_lines = through_lines(cell, plan.width, plan.height)
 
