@@ -9,6 +9,7 @@ import pytest
 from blemra import sizes, tech
 from blemra.cells import cell11t, colper
 from blemra.prim.tiler import cell_labels, through_lines
+from geometry import fresh, region
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -25,22 +26,10 @@ SETS = {
 }
 PORTS = {"DIN", "DOUT", "PRE_N", "BL", "BLB", "RBL", "VDD", "VSS"}
 
-LAYOUTS = []
-
-
 def drawn(widths):
     """colper drawn without its PCells, so that plain Python can read the wiring."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    LAYOUTS.append(layout)
-    cell = layout.create_cell("colper")
+    cell = fresh("colper")
     return cell, colper.build(cell, widths, PERIPHERY, pcells=False)
-
-
-def region(cell, spec):
-    found = db.Region(cell.begin_shapes_rec(cell.layout().layer(*spec)))
-    found.merge()
-    return found
 
 
 def um(value):
@@ -62,10 +51,7 @@ def test_bitlines_follow_the_bitcell(name):
     lines = cell11t.bitlines(widths)
     assert {net: plan.lines[net] for net in lines} == lines
 
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    LAYOUTS.append(layout)
-    bitcell = layout.create_cell("cell11t")
+    bitcell = fresh("cell11t")
     cell11t.build(bitcell, widths, pcells=False)
     labels = cell_labels(bitcell)
     assert {net: labels[net][1] for net in lines} == pytest.approx(lines, abs=1e-9)

@@ -11,24 +11,9 @@ from blemra import tech
 from blemra.cli import kit_environment
 from blemra.prim import CrossPair, MosStack, Strap, TapRing
 from blemra.prim.tapring import ring
+from geometry import fresh, region
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def region(cell, spec):
-    found = db.Region(cell.begin_shapes_rec(cell.layout().layer(*spec)))
-    found.merge()
-    return found
-
-
-LAYOUTS = []
-
-
-def fresh():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    LAYOUTS.append(layout)  # a cell outlives its layout only while the layout is referenced
-    return layout.create_cell("TOP")
 
 
 def test_equal_widths_share_a_pad():

@@ -9,6 +9,7 @@ import pytest
 
 from blemra import sizes, tech
 from blemra.cells import pswitch
+from geometry import fresh, region
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
@@ -21,22 +22,6 @@ SETS = {
     "largest": dict.fromkeys(SIZES, 2.0),
     "dog-bones": {**SIZES, "NAND_R_P": 0.29, "INV_N": 0.27, "DELAY_N": 0.28, "HEADER": 1.5, "RETENTION": 1.2},
 }
-LAYOUTS = []
-
-
-def fresh():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    LAYOUTS.append(layout)  # a cell outlives its layout only while the layout is referenced
-    return layout.create_cell("pswitch")
-
-
-def region(cell, spec):
-    found = db.Region(cell.begin_shapes_rec(cell.layout().layer(*spec)))
-    found.merge()
-    return found
-
-
 def on_grid(value):
     return abs(value / tech.GRID - round(value / tech.GRID)) < 1e-6
 
@@ -136,7 +121,7 @@ def test_committed_sizes_footprint():
 
 # DRAWN WITHOUT THE KIT
 def test_two_wells_each_in_a_closed_ring_of_its_own():
-    cell = fresh()
+    cell = fresh("pswitch")
     plan = pswitch.build(cell, SIZES, pcells=False)
     wells = region(cell, tech.NWELL)
     assert wells.count() == 2
