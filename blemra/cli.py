@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from blemra import array, netlist, sizes, tech
-from blemra.cells import NAMES
+from blemra.cells import INPUTS, NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff", "sram11t.toml")
@@ -52,7 +52,9 @@ def draw_cell(cell, sizes_path, out, rows=None, cols=None, periphery=None):
     if klayout is None:
         raise SystemExit("error: klayout is not on PATH")
     command = [klayout, "-zz", "-r", str(ROOT / "blemra" / "layout_main.py"), "-rd", f"root={ROOT}",
-               "-rd", f"cell={cell}", "-rd", f"sizes={Path(sizes_path).resolve()}", "-rd", f"out={Path(out).resolve()}"]
+               "-rd", f"cell={cell}", "-rd", f"out={Path(out).resolve()}"]
+    if sizes_path is not None:
+        command += ["-rd", f"sizes={Path(sizes_path).resolve()}"]
     if rows is not None:
         command += ["-rd", f"rows={rows}", "-rd", f"cols={cols}"]
     if periphery is not None:
@@ -84,17 +86,12 @@ def checked_inputs(output, sizes_path, cell, periphery_path=None, parts=()):
     return out
 
 
-# The bitcell sizes that each cell needs: colper follows the bitcell's pitch, and pswitch does not.
-def cell_inputs(cell):
-    return {"cell11t": (True, ()), "colper": (True, ("colper",)), "pswitch": (False, ("pswitch",))}[cell]
-
-
 def command_cell(arguments):
-    pitch, parts = cell_inputs(arguments.cell)
+    pitch, parts = INPUTS[arguments.cell]
     sizes_path = arguments.sizes if pitch else None
     out = checked_inputs(arguments.output, sizes_path, "cell11t", arguments.periphery, parts)
     spice = Path(arguments.netlist) if arguments.netlist else out.parent / "spice" / f"{arguments.cell}.spice"
-    draw_cell(arguments.cell, arguments.sizes, out, periphery=arguments.periphery if parts else None)
+    draw_cell(arguments.cell, sizes_path, out, periphery=arguments.periphery if parts else None)
     netlist.write(arguments.cell, arguments.sizes, spice, arguments.periphery)
     print(f"wrote {out} and {spice}")
 

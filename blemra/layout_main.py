@@ -1,5 +1,5 @@
-# Run by klayout -zz -r, which passes its -rd values (cell, sizes, out, root, and rows and cols for an array)
-# as globals.
+# Run by klayout -zz -r, which passes its -rd values (cell, out, root, and sizes, periphery, rows and cols where
+# the drawing takes them) as globals.
 
 import os
 import sys
@@ -14,7 +14,8 @@ from blemra.cells import builder  # noqa: E402
 
 
 def main():
-    checked = sizes_file.load(sizes, "cell11t")  # noqa: F821, the bitcell's sizes set every pitch
+    sizes_path = globals().get("sizes")
+    widths = sizes_file.load(sizes_path, "cell11t")["width_um"] if sizes_path else None
     periphery_path = globals().get("periphery")
     periphery = sizes_file.load_periphery(periphery_path) if periphery_path else None
     layout = db.Layout()
@@ -24,11 +25,11 @@ def main():
     shape = globals().get("rows"), globals().get("cols")
     if shape == (None, None):
         top = layout.create_cell(cell)  # noqa: F821
-        builder(cell)(top, checked["width_um"], periphery)  # noqa: F821
+        builder(cell)(top, widths, periphery)  # noqa: F821
     elif periphery is not None:
-        array.build_tile(layout, checked["width_um"], periphery, int(shape[0]), int(shape[1]))
+        array.build_tile(layout, widths, periphery, int(shape[0]), int(shape[1]))
     else:
-        array.build_core(layout, checked["width_um"], int(shape[0]), int(shape[1]))
+        array.build_core(layout, widths, int(shape[0]), int(shape[1]))
     partial = out + ".partial"  # noqa: F821
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
