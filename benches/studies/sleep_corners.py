@@ -14,7 +14,7 @@ from blemra import netlist  # noqa: E402
 DECK = ROOT / "benches" / "sleep.sp"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
-FIGURES = ("vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na")
+FIGURES = ("vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na", "data_errors", "rbl_lost")
 
 
 def main():

@@ -35,7 +35,7 @@ def main():
     faulted = out / "arr8x8_wrong_sense.spice"
     faulted.write_text(text.replace(RIGHT, WRONG))
 
-    # The bench prints its figures before it judges the retention state, so the log holds them when it refuses.
+    # A run without an operating point is refused, and the log then holds what ngspice printed.
     folder = out / f"{arguments.process}_{arguments.temp:g}".replace("-", "m")
     try:
         deck.run(DECK, faulted, folder, corner=arguments.process, temp=arguments.temp)
@@ -48,7 +48,9 @@ def main():
     for line in log.splitlines():
         if line.startswith("sleep: ") and " at the DC point" not in line:
             print(line)
-    caught = refused or deck.figures(log).get("vdda_offset_mv", 0) > 20
+    found = deck.figures(log)
+    caught = refused or found.get("vdda_offset_mv", 0) > 20 or found.get("data_errors", 0) > 0 \
+        or found.get("rbl_lost", 0) > 0
     print("caught" if caught else "NOT caught: the bench passed the faulted tile")
     return 0 if caught else 1
 
