@@ -113,6 +113,7 @@ def footprint(width, gate_length=0.13):
 
 # READ BITLINE
 # Metal3 RBL of the core with its crossings and neighbours: 6.19 fF over core8x8's 35.92 um from ring to ring at
-# the first sizes, from `signoff extract signoff/sram11t.toml core8x8`. The sizing column carries this per um
-# until the extracted tile gives its own.
+# the first sizes, from `signoff extract signoff/sram11t.toml core8x8`. In the tile, colper and the joint to it add
+# 3.09 fF (8.97 fF on each RBL of the extracted arr8x8 against 5.89 fF in core8x8, both at the sized cell).
 RBL_WIRE_AF_PER_UM = 172
+RBL_PERIPHERY_AF = 3090

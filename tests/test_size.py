@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from blemra import netlist, sizes
+from blemra import netlist, sizes, tech
 from blemra.size import evaluate as evaluation
 from blemra.size import rows as specification
 from blemra import spice
@@ -88,6 +88,8 @@ def test_the_locked_rows():
     assert names["hold_leakage"].vdd == 0.6 and names["hold_leakage"].corners == ("tt_27",)
     assert names["read_snm_mc"].samples == 40
     assert names["read_snm_ratio"].guarded() == pytest.approx(91.5)
+    assert names["read_correct_hs"].figure == "column_hs.dout_errors_guard"
+    assert names["read_correct_hs"].corners == ("ss_m40", "sf_m40")
     assert set(left_out) == {"pattern_errors", "pattern_bits", "cell_area", "wake_read", "read_energy"}
 
 
@@ -134,7 +136,10 @@ def test_jobs_of_the_locked_rows():
     assert [(job.corner, job.vdd) for job in leak] == [("tt_27", 0.6)]
     seeds = sorted(job.seed for job in planned if job.seed is not None)
     assert seeds == list(range(1, 41))
-    assert {job.bench for job in planned if job.corner == "ss_m40"} == {"snm", "write", "drv", "disturb", "column"}
+    assert {job.bench for job in planned if job.corner == "ss_m40"} == {"snm", "write", "drv", "disturb", "column",
+                                                                       "column_hs"}
+    assert {job.bench for job in planned if job.corner == "tt_27"} == {"snm", "write", "drv", "disturb", "column",
+                                                                      "leak"}
 
 
 def test_one_bench_at_two_supplies_is_refused():
@@ -171,7 +176,7 @@ def test_short_joins_n_to_q_in_the_read_stack_only():
 
 
 def test_rbl_wire_scales_with_the_cell_height():
-    assert evaluation.rbl_wire(FIRST) == pytest.approx(172e-18 * (8 * 4.265 + 1.8), rel=1e-6)
+    assert evaluation.rbl_wire(FIRST) == pytest.approx(172e-18 * (8 * 4.265 + 1.8) + 3.09e-15, rel=1e-6)
 
 
 def test_a_bench_that_prints_no_figure_leaves_the_row_missing(tmp_path, monkeypatch):
@@ -287,6 +292,38 @@ def test_no_feasible_trial_writes_nothing(tmp_path):
     assert out.read_text() == "earlier"
 
 
+def test_a_study_run_on_other_terms_is_not_resumed(tmp_path):
+    rows, left_out, _ = specification.load()
+
+    def evaluate(widths, folder):
+        return {"rows": {each.name: {"violation": -0.1} for each in rows}, "figures": {}, "mismatch": {},
+                "errors": []}
+
+    def faults(widths, folder):
+        return {"q_short_n": {"figures": {}, "errors": []}, "pullup_wide": {"figures": {}, "errors": [], "M1_M3": 1}}
+
+    settings = study.Settings(["tt"], [27], 1, 7, tmp_path / "sizes.json", 1, "stand-in", tmp_path / "study")
+    study.run(settings, evaluate, faults, rows, left_out)
+    first = (tmp_path / "sizes.json").read_text()
+
+    # the same terms resume; a changed bound or RBL load refuses and leaves the sizes file alone
+    settings.trials = 2
+    study.run(settings, evaluate, faults, rows, left_out)
+    changed = [specification.Row(row.name, row.figure, row.minimum, row.maximum + 1, row.unit, row.corners, row.vdd)
+               if row.name == "read_correct_hs" else row for row in rows]
+    written = (tmp_path / "sizes.json").read_text()
+    with pytest.raises(study.SizeError, match="other rows, RBL load or yield target"):
+        study.run(settings, evaluate, faults, changed, left_out)
+    original = tech.RBL_PERIPHERY_AF
+    try:
+        tech.RBL_PERIPHERY_AF = original + 1
+        with pytest.raises(study.SizeError, match="remove .*cell11t_tt_27_seed7.db"):
+            study.run(settings, evaluate, faults, rows, left_out)
+    finally:
+        tech.RBL_PERIPHERY_AF = original
+    assert (tmp_path / "sizes.json").read_text() == written and first
+
+
 def test_a_second_run_of_a_running_study_is_refused(tmp_path):
     import fcntl
     rows, left_out, _ = specification.load()
@@ -362,14 +399,22 @@ def test_short_study_on_ngspice(tmp_path):
 
 # RBL WIRE AGAINST THE EXTRACTED CORE
 
-def test_rbl_wire_within_ten_percent_of_the_extracted_core():
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "core8x8"], cwd=ROOT, capture_output=True,
+def extracted_rbl(cell, name):
+    """The total capacitance on each RBL of a cell that signoff extracts, in farads."""
+    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", cell], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    extracted = (ROOT / "build" / "extracted" / "core8x8.spice").read_text()
-    expected = evaluation.rbl_wire(sizes.load(ROOT / "tests" / "cases" / "sizes_cell11t.json", "cell11t")["width_um"])
-    for column in range(8):
-        net = f"RBL[{column}]"
-        total = sum(float(fields[3]) for fields in map(str.split, extracted.splitlines())
-                    if len(fields) == 4 and fields[0].startswith("C") and net in fields[1:3])
-        assert total == pytest.approx(expected, rel=0.10), (net, total, expected)
+    lines = [line.split() for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines()]
+    return {column: sum(float(fields[3]) for fields in lines
+                        if len(fields) == 4 and fields[0].startswith("C") and name.format(column) in fields[1:3])
+            for column in range(8)}
+
+
+def test_rbl_wire_within_ten_percent_of_the_extracted_core_and_tile():
+    widths = sizes.load(ROOT / "tests" / "cases" / "sizes_cell11t.json", "cell11t")["width_um"]
+    whole = evaluation.rbl_wire(widths)
+    core = whole - tech.RBL_PERIPHERY_AF * 1e-18
+    for column, total in extracted_rbl("core8x8", "RBL[{}]").items():
+        assert total == pytest.approx(core, rel=0.10), (column, total, core)
+    for column, total in extracted_rbl("arr8x8", "rbl[{}]").items():
+        assert total == pytest.approx(whole, rel=0.10), (column, total, whole)

@@ -4,7 +4,7 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from blemra import netlist, tech
+from blemra import mismatch, netlist, sizes, tech
 from blemra.cells.cell11t import plan
 from blemra.prim import tiler
 from blemra import spice
@@ -36,9 +36,17 @@ def area(widths):
 
 
 def rbl_wire(widths):
-    """RBL wire capacitance in farads: the per-um value of blemra/tech.py over the core's height, ring to ring."""
+    """RBL wire capacitance in farads: the per-um value of blemra/tech.py over the core's height, ring to ring, and
+    the wire that colper and the joint to it add in the tile."""
     length = ROWS_PER_COLUMN * plan(widths).height + 2 * (tiler.RING_GAP + tiler.RING_WIDTH)
-    return tech.RBL_WIRE_AF_PER_UM * length * 1e-18
+    return (tech.RBL_WIRE_AF_PER_UM * length + tech.RBL_PERIPHERY_AF) * 1e-18
+
+
+def shifted_cell(text, widths):
+    """The cell netlist with M9 and M10 moved against the read by the yield target's distance in sigma."""
+    coefficient = mismatch.threshold_coefficients()["nmos"]
+    sigmas = mismatch.sigmas_for(mismatch.cell_failure_target())
+    return mismatch.shift_read(text, mismatch.read_shifts(widths, sizes.LENGTH_UM, coefficient, sigmas))
 
 
 def jobs(rows, corners, study_corners):
@@ -77,8 +85,11 @@ def short_q_to_n(text):
     return "\n".join(body) + "\n"
 
 
-def run_all(job_list, cells, folder, workers, params):
-    """Run the jobs nproc at a time, each in its own folder; a failed run leaves its figures missing."""
+def run_all(job_list, cells, folder, workers, params, variants=None):
+    """Run the jobs nproc at a time, each in its own folder; a failed run leaves its figures missing.
+
+    variants names another cells file for a bench.
+    """
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -86,7 +97,8 @@ def run_all(job_list, cells, folder, workers, params):
     def one(job):
         deck, post = BENCHES[job.bench]
         try:
-            return job, spice.simulate(ROOT / deck, cells, folder / job.folder, job.process, job.temp, job.vdd,
+            netlist_file = (variants or {}).get(job.bench, cells)
+            return job, spice.simulate(ROOT / deck, netlist_file, folder / job.folder, job.process, job.temp, job.vdd,
                                        job.seed, params.get(job.bench), post), None
         except spice.RunError as error:
             return job, {}, str(error)
@@ -100,10 +112,16 @@ def evaluate(widths, rows, corners, study_corners, folder, workers):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
-    cells.write_text(netlist.render("cell11t", {"length_um": 0.13, "width_um": widths}))
-    params = {"column": {"rbl_wire": f"{rbl_wire(widths):.4e}"}}
+    text = netlist.render("cell11t", {"length_um": 0.13, "width_um": widths})
+    cells.write_text(text)
+    wire = {"rbl_wire": f"{rbl_wire(widths):.4e}"}
+    params = {"column": wire, "column_hs": wire}
     planned = jobs(rows, corners, study_corners)
-    results = run_all(planned, cells, folder / "runs", workers, params)
+    variants = {}
+    if any(job.bench == "column_hs" for job in planned):
+        variants["column_hs"] = folder / "cells_shifted.spice"
+        variants["column_hs"].write_text(shifted_cell(text, widths))
+    results = run_all(planned, cells, folder / "runs", workers, params, variants)
 
     figures, samples, errors = {}, {}, []
     for job, found, error in results:

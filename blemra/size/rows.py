@@ -16,6 +16,7 @@ BENCHES = {
     "disturb": ("benches/disturb.sp", "benches/disturb_post.py"),
     "leak": ("benches/leak.sp", "benches/leak_post.py"),
     "column": ("benches/column.sp", None),
+    "column_hs": ("benches/column.sp", None),  # on the cell with M9 and M10 shifted against the read
 }
 
 # The tile's read bench is not built, so the sizing column stands in for its figures. DOUT is sampled at 85 % of
@@ -84,6 +85,15 @@ class Row:
         return mean - spread if self.minimum is not None else mean + spread
 
 
+# OWN ROWS
+# The read 0 after a rewrite under mismatch (case S1): the column reads with M9 and M10 of every cell moved against
+# the read by the distance in sigma that 99 % of 8x8 tiles need (blemra/mismatch.py), at the corners of the
+# project's row read_correct_mc. DOUT is sampled at 85 % of the read window, as for read_correct.
+OWN_ROWS = (
+    Row("read_correct_hs", "column_hs.dout_errors_guard", None, 0, "", ("ss_m40", "sf_m40"), None),
+)
+
+
 def load(path=LIMITS):
     """The rows the optimiser holds, and the rows it leaves out with the reason."""
     try:
@@ -126,6 +136,7 @@ def load(path=LIMITS):
         rows.append(Row(name, figure, minimum, maximum, entry.get("unit", ""),
                         tuple(corners) if corners else None, at.get("vdd"), samples, statistic))
     corners = {entry["name"]: entry for entry in data.get("corner", [])}
-    if not rows or not corners:
+    rows.extend(OWN_ROWS)
+    if len(rows) == len(OWN_ROWS) or not corners:
         raise RowError(f"{path}: no rows or no corners")
     return rows, left_out, corners

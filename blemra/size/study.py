@@ -9,7 +9,7 @@ from pathlib import Path
 import optuna
 from optuna.trial import TrialState
 
-from blemra import sizes
+from blemra import mismatch, sizes, tech
 from blemra.size import evaluate as evaluation
 from blemra.size import rows as specification
 from blemra import spice
@@ -91,6 +91,27 @@ def open_study(settings):
     return study
 
 
+def terms(rows):
+    """What a trial was judged on: every row's bound and corners, the column's RBL load and the yield target."""
+    return {
+        "rows": [[row.name, row.figure, row.guarded(), list(row.corners or [])] for row in rows],
+        "rbl_wire": [tech.RBL_WIRE_AF_PER_UM, tech.RBL_PERIPHERY_AF],
+        "yield": [mismatch.TILE_YIELD, mismatch.CELLS_PER_TILE],
+    }
+
+
+def check_terms(study, rows, folder):
+    """A stored study judged on other terms can't be resumed, because its trials would mix two specifications."""
+    wanted = json.loads(json.dumps(terms(rows)))
+    stored = study.user_attrs.get("terms")
+    if stored is None and not study.get_trials(deepcopy=False):
+        study.set_user_attr("terms", wanted)
+    elif stored != wanted:
+        path = folder / f"{study.study_name}.db"
+        raise SizeError(f"the study {study.study_name} was run with other rows, RBL load or yield target; "
+                        f"remove {path} to start it again")
+
+
 def complete(study):
     return study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
 
@@ -129,6 +150,7 @@ def locked_run(settings, evaluate, faults, rows, left_out, progress):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
     study = open_study(settings)
+    check_terms(study, rows, settings.folder)
     runs = settings.folder / settings.name
 
     while len(complete(study)) < settings.trials:
