@@ -117,3 +117,17 @@ def footprint(width, gate_length=0.13):
 # 3.09 fF (8.97 fF on each RBL of the extracted arr8x8 against 5.89 fF in core8x8, both at the sized cell).
 RBL_WIRE_AF_PER_UM = 172
 RBL_PERIPHERY_AF = 3090
+
+# READ PATH WIRING
+# The wiring on the storage and read nodes of the extracted sized cell (`signoff extract signoff/sram11t.toml
+# cell11t`, M9 0.55 and M10 0.38 um): each node's coupling to RWL and between Q and QB kept, the rest taken to
+# VSS, and N's 128 aF to RBL as well, because the RBL figure above already holds it. Without it the sizing column
+# read 869 ps at ss_m40 against 999 ps on the extracted tile.
+CELL_WIRING_AF = {
+    ("G9", "RWL"): 70, ("G9", "VSS"): 267,
+    ("G8", "RWL"): 119, ("G8", "VSS"): 375,
+    ("N", "RWL"): 72, ("N", "VSS"): 712,
+    ("Q", "RWL"): 64, ("Q", "VSS"): 633,
+    ("QB", "RWL"): 78, ("QB", "VSS"): 647,
+    ("Q", "QB"): 291,
+}

@@ -175,6 +175,19 @@ def test_short_joins_n_to_q_in_the_read_stack_only():
     assert all(" N " not in b and " Q " in b for _, b in changed)
 
 
+def test_the_column_cell_carries_the_read_paths_wiring():
+    text = netlist.render("cell11t", {"length_um": 0.13, "width_um": FIRST})
+    wired = evaluation.wired_cell(text)
+    body = wired[wired.index(".subckt cell11t"):wired.index(".ends")]
+    added = [line.split() for line in body.splitlines() if line.startswith("Cw_")]
+    assert len(added) == len(tech.CELL_WIRING_AF)
+    # 3.328 fF in all, of which 0.337 fF on G9
+    assert sum(float(fields[3][:-1]) for fields in added) == pytest.approx(3328)
+    assert sum(float(fields[3][:-1]) for fields in added if "G9" in fields[1:3]) == pytest.approx(337)
+    with pytest.raises(ValueError, match="no subcircuit cell11t"):
+        evaluation.wired_cell(text.replace(".subckt cell11t", ".subckt other"))
+
+
 def test_rbl_wire_scales_with_the_cell_height():
     assert evaluation.rbl_wire(FIRST) == pytest.approx(172e-18 * (8 * 4.265 + 1.8) + 3.09e-15, rel=1e-6)
 
@@ -312,7 +325,7 @@ def test_a_study_run_on_other_terms_is_not_resumed(tmp_path):
     changed = [specification.Row(row.name, row.figure, row.minimum, row.maximum + 1, row.unit, row.corners, row.vdd)
                if row.name == "read_correct_hs" else row for row in rows]
     written = (tmp_path / "sizes.json").read_text()
-    with pytest.raises(study.SizeError, match="other rows, RBL load or yield target"):
+    with pytest.raises(study.SizeError, match="other rows, wiring or yield target"):
         study.run(settings, evaluate, faults, changed, left_out)
     original = tech.RBL_PERIPHERY_AF
     try:

@@ -42,6 +42,23 @@ def rbl_wire(widths):
     return (tech.RBL_WIRE_AF_PER_UM * length + tech.RBL_PERIPHERY_AF) * 1e-18
 
 
+def wired_cell(text, name="cell11t"):
+    """The cell netlist with the read path's wiring of blemra/tech.py, for the sizing column."""
+    lines, inside, done = [], False, False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            lines += [f"Cw_{first}_{second} {first} {second} {value}a"
+                      for (first, second), value in tech.CELL_WIRING_AF.items()]
+            inside, done = False, True
+        lines.append(line)
+    if not done:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return "\n".join(lines) + "\n"
+
+
 def shifted_cell(text, widths):
     """The cell netlist with M9 and M10 moved against the read by the yield target's distance in sigma."""
     coefficient = mismatch.threshold_coefficients()["nmos"]
@@ -118,9 +135,13 @@ def evaluate(widths, rows, corners, study_corners, folder, workers):
     params = {"column": wire, "column_hs": wire}
     planned = jobs(rows, corners, study_corners)
     variants = {}
-    if any(job.bench == "column_hs" for job in planned):
+    benches = {job.bench for job in planned}
+    if benches & {"column", "column_hs"}:
+        variants["column"] = folder / "cells_wired.spice"
+        variants["column"].write_text(wired_cell(text))
+    if "column_hs" in benches:
         variants["column_hs"] = folder / "cells_shifted.spice"
-        variants["column_hs"].write_text(shifted_cell(text, widths))
+        variants["column_hs"].write_text(shifted_cell(wired_cell(text), widths))
     results = run_all(planned, cells, folder / "runs", workers, params, variants)
 
     figures, samples, errors = {}, {}, []

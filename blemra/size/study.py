@@ -96,6 +96,7 @@ def terms(rows):
     return {
         "rows": [[row.name, row.figure, row.guarded(), list(row.corners or [])] for row in rows],
         "rbl_wire": [tech.RBL_WIRE_AF_PER_UM, tech.RBL_PERIPHERY_AF],
+        "cell_wiring": [[*pair, value] for pair, value in tech.CELL_WIRING_AF.items()],
         "yield": [mismatch.TILE_YIELD, mismatch.CELLS_PER_TILE],
     }
 
@@ -108,7 +109,7 @@ def check_terms(study, rows, folder):
         study.set_user_attr("terms", wanted)
     elif stored != wanted:
         path = folder / f"{study.study_name}.db"
-        raise SizeError(f"the study {study.study_name} was run with other rows, RBL load or yield target; "
+        raise SizeError(f"the study {study.study_name} was run with other rows, wiring or yield target; "
                         f"remove {path} to start it again")
 
 
