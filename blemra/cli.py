@@ -10,6 +10,7 @@ from pathlib import Path
 
 from blemra import array, netlist, sizes, tech
 from blemra.cells import INPUTS, NAMES
+from blemra.checks import pex_compare
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff", "sram11t.toml")
@@ -221,6 +222,17 @@ def command_size(arguments):
     print(f"wrote {written}")
 
 
+def command_pex(arguments):
+    nets = tuple(name.strip() for name in arguments.nets.split(",") if name.strip())
+    if not 0 < arguments.limit < 100:
+        raise SystemExit(f"error: --limit is a percentage between 0 and 100, not {arguments.limit}")
+    try:
+        rows = pex_compare.compare(arguments.magic, arguments.kpex, nets, arguments.limit)
+    except pex_compare.NetlistError as error:
+        raise SystemExit(f"error: {error}")
+    print("\n".join(pex_compare.report(rows, arguments.limit)))
+
+
 def parser():
     top = Parser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -270,6 +282,15 @@ def parser():
     size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice runs at a time (default nproc)")
     size.set_defaults(run=command_size)
+
+    pex = commands.add_parser("pex", help="compare each net's total capacitance in Magic's and kpex's extraction")
+    pex.add_argument("magic", help="Magic's flat netlist (build/extracted/arr8x8.spice)")
+    pex.add_argument("kpex", help="kpex's netlist of the same cell")
+    pex.add_argument("--nets", default=",".join(pex_compare.NETS),
+                     help="nets to compare, separated by commas (default RBL[0] to RBL[7] and BL[0])")
+    pex.add_argument("--limit", type=float, default=pex_compare.LIMIT,
+                     help="largest difference that passes, in %% of Magic's figure (default 20)")
+    pex.set_defaults(run=command_pex)
     return top
 
 
