@@ -4,9 +4,12 @@ PY := $(VENV)/bin/python
 BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
 SIZES := tests/cases/sizes_cell11t.json
 PERIPHERY := tests/cases/sizes_periphery.json
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := .venv-kpex
+KPEX_VERSION := 0.6.12
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff size clean
+.PHONY: all layouts test unit signoff size pex2 clean
 
 all: $(VENV)/installed layouts
 
@@ -16,6 +19,12 @@ layouts: build/cell11t.gds build/core8x8.gds build/colper.gds build/pswitch.gds 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# klayout-pex installs on Python 3.12 only, so it has a venv of its own
+$(KPEX_VENV)/installed:
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
 	touch $@
 
 # LAYOUTS AND NETLISTS
@@ -38,6 +47,22 @@ build/arr8x8.gds build/spice/arr8x8.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) sc
 # the full study, outside CI; it rewrites the committed sizes file
 size: $(VENV)/installed
 	PYTHONPATH=$(CURDIR) $(PY) -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7
+
+# SECOND EXTRACTION
+# kpex's 2.5D engine on the tile, compared with Magic's extraction; outside CI
+KPEX_OUT := build/kpex
+
+build/extracted/arr8x8.spice: build/arr8x8.gds
+	signoff extract signoff/sram11t.toml arr8x8
+
+pex2: $(VENV)/installed $(KPEX_VENV)/installed build/extracted/arr8x8.spice
+	mkdir -p $(KPEX_OUT)
+	$(PY) -m blemra.checks.pex_labels build/arr8x8.gds $(KPEX_OUT)/arr8x8_labelled.gds
+	export TMPDIR=$$(mktemp -d) && trap 'rm -rf "$$TMPDIR"' EXIT && \
+	$(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 3 --cell arr8x8 \
+		--gds $(KPEX_OUT)/arr8x8_labelled.gds --out-dir $(KPEX_OUT) --out-netlist $(KPEX_OUT)/arr8x8.spice \
+		> $(KPEX_OUT)/kpex.log 2>&1 || { tail -20 $(KPEX_OUT)/kpex.log; exit 1; }
+	PYTHONPATH=$(CURDIR) $(PY) -m blemra pex build/extracted/arr8x8.spice $(KPEX_OUT)/arr8x8.spice
 
 # TESTS AND SIGN-OFF
 test: unit signoff
