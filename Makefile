@@ -61,7 +61,7 @@ pex2: $(VENV)/installed $(KPEX_VENV)/installed build/extracted/arr8x8.spice
 	export TMPDIR=$$(mktemp -d) && trap 'rm -rf "$$TMPDIR"' EXIT && \
 	$(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --threads 3 --cell arr8x8 \
 		--gds $(KPEX_OUT)/arr8x8_labelled.gds --out-dir $(KPEX_OUT) --out-netlist $(KPEX_OUT)/arr8x8.spice \
-		> $(KPEX_OUT)/kpex.log 2>&1 || { tail -20 $(KPEX_OUT)/kpex.log; exit 1; }
+		> $(KPEX_OUT)/extract.out 2>&1 || { tail -20 $(KPEX_OUT)/extract.out; exit 1; }
 	PYTHONPATH=$(CURDIR) $(PY) -m blemra pex build/extracted/arr8x8.spice $(KPEX_OUT)/arr8x8.spice
 
 # TESTS AND SIGN-OFF
