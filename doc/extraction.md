@@ -27,7 +27,7 @@ The 2.5D engine is kpex's analytical engine and needs no field solver. FasterCap
 | Magic, as signoff writes it | rbl[0], xr0c0_q | RBL[0], XR0C0_Q |
 | kpex | RBL[0], \$10.Q | RBL[0], $10_Q |
 
-Case is dropped, a backslash before $ is removed, a bus bit written <i> becomes [i] and the hierarchy separators '.' and '/' become '_'. A requested net that appears under two spellings in one netlist is refused, as is a missing file, a requested net with no capacitor and a line that can't be read.
+Names are put in upper case, a backslash before $ is removed, a bus bit written <i> becomes [i] and the hierarchy separators '.' and '/' become '_'. A requested net that appears under two spellings in one netlist is refused, as is a missing file, a requested net with no capacitor and a line that can't be read.
 
 ## Results
 
@@ -76,5 +76,5 @@ The hand figure of 7.70 fF lies 14 % under Magic's 8.97 fF and 33 % over kpex's 
 
 - The 20 % agreement is not met. It is a miss of 35 to 39 % on every compared net, with kpex lower.
 - No field-solver reference: FasterCap and FastCap2 are not installed, so neither extractor was checked against a solve.
-- Only RBL[0] has a hand figure. BL[0] and the other columns rely on the extractors alone, though RBL[1] to RBL[7] agree with RBL[0] within 0.3 % in both.
+- Only RBL[0] has a hand figure. BL[0] and the other columns rely on the extractors alone, though RBL[1] to RBL[7] agree with RBL[0] within 0.3 % in Magic's extraction and 0.8 % in kpex's.
 - kpex's RC mode and its Magic engine were not run.
