@@ -21,22 +21,32 @@ Every trial draws a set of widths, writes the cell's schematic netlist from sche
 | hold_leakage | leak at VDDA = 0.6 V | tt_27 | at most 0.85 nA |
 | rbl_swing | column, rbl_100mv_ps | 15 | at most 850 ps |
 | read_correct | column, dout_errors_guard | 15 | at most 0 errors |
+| read_correct_hs (our own) | column with M9 and M10 shifted, dout_errors_guard | ss_m40, sf_m40 | at most 0 errors |
 
 The guard band is 15 % of each limit. Two rows need a word:
 
 - read_snm_ratio cannot pass 100 %, so 90 % raised by 15 % could never be met. Its band is taken off the distance to 100 % instead (90 + 0.15 x 10 = 91.5 %).
 - read_correct counts errors, whose limit of 0 has no band. The column samples DOUT at 85 % of the read window for this row (dout_errors_guard), which is the same 15 % taken from the time the read has.
 
-The tile's read bench does not exist yet, so benches/column.sp stands in for rbl_swing and read_correct. It holds two 8-row columns with a kit precharge, sense, keeper and output inverter (doc/cell11t.md), and RBL carries the wire capacitance of blemra/tech.py over the core's height from ring to ring (172 aF/um, 6.19 fF at the first sizes, within 10 % of every RBL in the extracted core8x8, as tests/test_size.py checks). The column's periphery has the sizes that colper is drawn with (tests/cases/sizes_periphery.json), and tests/test_column.py holds the two equal. The extracted arr8x8 puts 8.97 fF of wire on each RBL, and with that load the column reads 856.8 ps at ss_m40 on the sized cell, past the guarded 850 ps; the study has not been run again with it (`blemra:sizing`). The pattern and wake rows run on the winning sizes only, and the stretch rows gate nothing. The sizes file lists these rows under left_out with the reason.
+benches/column.sp stands in for the tile's read bench (benches/read.sp), which runs on the extracted tile and would cost minutes per trial. It holds two 8-row columns with a kit precharge, sense, keeper and output inverter (doc/cell11t.md), with the sizes that colper is drawn with (tests/cases/sizes_periphery.json, held equal by tests/test_column.py). Two loads make it read like the extracted tile:
+
+- RBL carries the wire capacitance of blemra/tech.py: 172 aF/um over the core's height from ring to ring, which lies within 10 % of every RBL in the extracted core8x8, and 3.09 fF that colper and the joint to it add in the tile. At the sized cell this is 9.44 fF, against 8.97 fF on each RBL of the extracted arr8x8 (tests/test_size.py checks both within 10 %).
+- Each cell carries the wiring of its storage and read nodes, taken from the extracted cell (blemra/tech.py, CELL_WIRING_AF, 3.33 fF over Q, QB, G8, G9 and N). M10 charges G9 through this load in the read 0 after a rewrite. Without it the column read 869 ps at ss_m40 on the sizes of the study before the present one, against 999 ps on the extracted tile. With it the column reads 955 ps, 4.4 % under the tile.
+
+tests/test_read_tile.py holds the column's RBL time at ss_m40 within 10 % of the read bench's on the extracted tile.
+
+read_correct_hs is our own row for case S1. The read 0 after a rewrite fails on the summed threshold shift of M9 and M10, so the column reads again with every cell's M9 and M10 made slower by gate offsets (blemra/mismatch.py). The offsets sum to 3.60 sigma of that sum, the distance that a failure rate of 1.57e-4 per cell needs (99 % of 8x8 tiles free of a failing cell), and are shared in proportion to each device's variance, which is the most likely failing point when the sum decides. Each sigma is the kit's delvto mismatch, 3.9 mV um over the square root of the device's area. benches/studies/read_yield.md compares this rule with the fuller direction and with sampled mismatch.
+
+The pattern and wake rows run on the winning sizes only, and the stretch rows gate nothing. The sizes file lists these rows under left_out with the reason.
 
 Each constraint is the row's excess over its guarded bound divided by that bound, so that rows in ps and in mV weigh alike when TPE ranks infeasible trials. A figure that a run does not print, or prints as something other than a finite number, gives the row a violation of 1000, so that trial is infeasible. ngspice exits 0 after a failed measure and prints an empty value, which is never read as 0 (DR6). A run that ngspice or a post script ends with an error also leaves its figures missing and is listed in the trial's errors.
 
 ## Runs and repeatability
 
-- One TPE sampler, multivariate, with n_jobs = 1. A trial's runs (every bench at every corner, the 40 mismatch samples and the leakage run) go to ngspice nproc at a time, each in its own folder under build/size/ with one thread. A trial at 15 corners is 116 runs.
+- One TPE sampler, multivariate, with n_jobs = 1. A trial's runs (every bench at every corner, the 40 mismatch samples and the leakage run) go to ngspice nproc at a time, each in its own folder under build/size/ with one thread. A trial at 15 corners is 118 runs.
 - The first two trials are fixed: the hand-set first sizes, and the same with M10, M9 and M11 at 0.5, 0.8 and 0.3 um, the read path that the architecture's probe found fast enough at ss_m40. The next eight are TPE's random start-up.
 - The sampler of each trial is made afresh and seeded from the seed and the number of complete trials. TPE rebuilds its state from the complete trials alone, so a resumed study asks exactly what an uninterrupted one would have asked.
-- The study lives in build/size/NAME.db (SQLite), NAME being the cell, corners, temperatures and seed (cell11t_tt.ss.ff.sf.fs_m40.27.125_seed7). `--trials` counts complete trials. Trials that a killed run left RUNNING are marked FAIL when the study is loaded. A trial whose widths equal those of an earlier complete trial takes its figures without simulating.
+- The study lives in build/size/NAME.db (SQLite), NAME being the cell, corners, temperatures and seed (cell11t_tt.ss.ff.sf.fs_m40.27.125_seed7). `--trials` counts complete trials. Trials that a killed run left RUNNING are marked FAIL when the study is loaded. The study stores what its trials were judged on (every row's bound and corners, the column's loads and the yield target), and a study stored with other terms is refused, not resumed, so that no result mixes two specifications. A trial whose widths equal those of an earlier complete trial takes its figures without simulating.
 - When the study has its trials, the feasible trial of least area wins (of equal areas, the earliest), both planted faults are simulated on it at every study corner, and the sizes file is written in one step. When no trial is feasible, the command names the nearest one and what it misses, and writes nothing.
 
 tests/test_size.py runs three studies of eight trials on a stand-in for ngspice: two whole runs and one killed with SIGKILL in its fifth trial and resumed. The three sizes files are equal byte for byte, and the resumed study holds eight complete trials and one FAIL. The same check on ngspice is `benches/studies/size_repeat.sh`, which runs the study at tt_27 with `--trials 8 --seed 7` twice and once killed with SIGKILL in its fifth trial and resumed. `benches/studies/size_repeat.sh /tmp/blemra-studies/size_repeat2` ended "three equal sizes files" in 251 s of wall time, and the resumed study held eight complete trials and one FAIL. CI also runs a two-trial study at tt_27 on ngspice (`test_short_study_on_ngspice`).
