@@ -112,22 +112,26 @@ def footprint(width, gate_length=0.13):
     }
 
 # READ BITLINE
-# Metal3 RBL of the core with its crossings and neighbours: 6.19 fF over core8x8's 35.92 um from ring to ring at
-# the first sizes, from `signoff extract signoff/sram11t.toml core8x8`. In the tile, colper and the joint to it add
-# 3.09 fF (8.97 fF on each RBL of the extracted arr8x8 against 5.89 fF in core8x8, both at the sized cell).
-RBL_WIRE_AF_PER_UM = 172
-RBL_PERIPHERY_AF = 3090
+# Metal3 RBL with its crossings, neighbours and the M11 drain's landing in every cell, and the wire that colper
+# and the joint to it add in the tile. The three terms fit the RBLs of three extracted cores exactly, from
+# `signoff extract signoff/sram11t.toml core8x8`: 6.19 fF over 35.92 um at the first sizes, 5.89 fF over 36.92 um
+# with M11 at 0.25 um and 6.94 fF over 45.16 um with M11 at 0.50 um. The tile adds 3.08 fF (10.02 fF on each RBL
+# of the extracted arr8x8 against 6.94 fF in core8x8).
+RBL_WIRE_AF_PER_UM = 81
+RBL_CELL_AF = 315
+RBL_CELL_AF_PER_UM_M11 = 192
+RBL_PERIPHERY_AF = 3080
 
 # READ PATH WIRING
-# The wiring on the storage and read nodes of the extracted sized cell (`signoff extract signoff/sram11t.toml
-# cell11t`, M9 0.55 and M10 0.38 um): each node's coupling to RWL and between Q and QB kept, the rest taken to
-# VSS, and N's 128 aF to RBL as well, because the RBL figure above already holds it. Without it the sizing column
-# read 869 ps at ss_m40 against 999 ps on the extracted tile.
+# The wiring on the storage and read nodes of the extracted cell of the second sizing study (M8 1.26, M9 1.25
+# and M10 0.47 um): each node's coupling to RWL and between Q and QB kept, the rest taken to VSS, and N's
+# coupling to RBL as well, because the RBL figure above already holds it. Without it the sizing column read
+# 869 ps at ss_m40 on the sizes of the first study, against 999 ps on the extracted tile.
 CELL_WIRING_AF = {
-    ("G9", "RWL"): 70, ("G9", "VSS"): 267,
-    ("G8", "RWL"): 119, ("G8", "VSS"): 375,
-    ("N", "RWL"): 72, ("N", "VSS"): 712,
-    ("Q", "RWL"): 64, ("Q", "VSS"): 633,
-    ("QB", "RWL"): 78, ("QB", "VSS"): 647,
-    ("Q", "QB"): 291,
+    ("G9", "RWL"): 72, ("G9", "VSS"): 303,
+    ("G8", "RWL"): 126, ("G8", "VSS"): 409,
+    ("N", "RWL"): 66, ("N", "VSS"): 985,
+    ("Q", "RWL"): 66, ("Q", "VSS"): 787,
+    ("QB", "RWL"): 64, ("QB", "VSS"): 776,
+    ("Q", "QB"): 289,
 }

@@ -181,15 +181,17 @@ def test_the_column_cell_carries_the_read_paths_wiring():
     body = wired[wired.index(".subckt cell11t"):wired.index(".ends")]
     added = [line.split() for line in body.splitlines() if line.startswith("Cw_")]
     assert len(added) == len(tech.CELL_WIRING_AF)
-    # 3.328 fF in all, of which 0.337 fF on G9
-    assert sum(float(fields[3][:-1]) for fields in added) == pytest.approx(3328)
-    assert sum(float(fields[3][:-1]) for fields in added if "G9" in fields[1:3]) == pytest.approx(337)
+    # 3.943 fF in all, of which 0.375 fF on G9
+    assert sum(float(fields[3][:-1]) for fields in added) == pytest.approx(3943)
+    assert sum(float(fields[3][:-1]) for fields in added if "G9" in fields[1:3]) == pytest.approx(375)
     with pytest.raises(ValueError, match="no subcircuit cell11t"):
         evaluation.wired_cell(text.replace(".subckt cell11t", ".subckt other"))
 
 
 def test_rbl_wire_scales_with_the_cell_height():
-    assert evaluation.rbl_wire(FIRST) == pytest.approx(172e-18 * (8 * 4.265 + 1.8) + 3.09e-15, rel=1e-6)
+    # 81 aF/um over 8 x 4.265 + 1.8 um, 8 x (315 + 192 x 0.5) aF and 3080 aF
+    assert evaluation.rbl_wire(FIRST) == pytest.approx((81 * 35.92 + 8 * 411 + 3080) * 1e-18, rel=1e-6)
+    assert evaluation.rbl_wire(dict(FIRST, M11=1.0)) - evaluation.rbl_wire(FIRST) == pytest.approx(8 * 96e-18)
 
 
 def test_a_bench_that_prints_no_figure_leaves_the_row_missing(tmp_path, monkeypatch):

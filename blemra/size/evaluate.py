@@ -36,10 +36,11 @@ def area(widths):
 
 
 def rbl_wire(widths):
-    """RBL wire capacitance in farads: the per-um value of blemra/tech.py over the core's height, ring to ring, and
-    the wire that colper and the joint to it add in the tile."""
+    """RBL wire capacitance in farads: the wire over the core's height from ring to ring, each cell's landing for
+    its M11, and what colper and the joint to it add in the tile (blemra/tech.py)."""
     length = ROWS_PER_COLUMN * plan(widths).height + 2 * (tiler.RING_GAP + tiler.RING_WIDTH)
-    return (tech.RBL_WIRE_AF_PER_UM * length + tech.RBL_PERIPHERY_AF) * 1e-18
+    cells = ROWS_PER_COLUMN * (tech.RBL_CELL_AF + tech.RBL_CELL_AF_PER_UM_M11 * widths["M11"])
+    return (tech.RBL_WIRE_AF_PER_UM * length + cells + tech.RBL_PERIPHERY_AF) * 1e-18
 
 
 def wired_cell(text, name="cell11t"):

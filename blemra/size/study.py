@@ -95,7 +95,7 @@ def terms(rows):
     """What a trial was judged on: every row's bound and corners, the column's RBL load and the yield target."""
     return {
         "rows": [[row.name, row.figure, row.guarded(), list(row.corners or [])] for row in rows],
-        "rbl_wire": [tech.RBL_WIRE_AF_PER_UM, tech.RBL_PERIPHERY_AF],
+        "rbl_wire": [tech.RBL_WIRE_AF_PER_UM, tech.RBL_CELL_AF, tech.RBL_CELL_AF_PER_UM_M11, tech.RBL_PERIPHERY_AF],
         "cell_wiring": [[*pair, value] for pair, value in tech.CELL_WIRING_AF.items()],
         "yield": [mismatch.TILE_YIELD, mismatch.CELLS_PER_TILE],
     }
