@@ -46,16 +46,16 @@ Vdin6 DIN6 DATA 0
 Vdin7 DIN7 DATAB 0
 
 * WORDLINES
-* Every WL and RWL is high at time 0, so the operating point writes the first word into every row and
-* leaves each row as a finished read does. It settles G8 and G9 higher than a read of one window would,
-* which makes the later read 0 slower and the dip larger.
-Vwl0 WL0 0 pwl(0 {vdd} 0.5n {vdd} {0.5n + edge} 0
+* Every RWL is high at time 0, so the operating point leaves each row as a finished read does. It settles
+* G8 and G9 higher than a read of one window would, which makes the later read 0 slower and the dip larger.
+* Rows 0 and 7 are written with the first word while their RWL is still high.
+Vwl0 WL0 0 pwl(0 0 0.2n 0 {0.2n + edge} {vdd} 0.7n {vdd} {0.7n + edge} 0
 + {write_0 + 0.5n} 0 {write_0 + 0.5n + edge} {vdd} {write_0 + 1.5n} {vdd} {write_0 + 1.5n + edge} 0
 + {restore_0 + 0.5n} 0 {restore_0 + 0.5n + edge} {vdd} {restore_0 + 1.5n} {vdd} {restore_0 + 1.5n + edge} 0)
-Vwl7 WL7 0 pwl(0 {vdd} 0.5n {vdd} {0.5n + edge} 0
+Vwl7 WL7 0 pwl(0 0 0.2n 0 {0.2n + edge} {vdd} 0.7n {vdd} {0.7n + edge} 0
 + {write_7 + 0.5n} 0 {write_7 + 0.5n + edge} {vdd} {write_7 + 1.5n} {vdd} {write_7 + 1.5n + edge} 0
 + {restore_7 + 0.5n} 0 {restore_7 + 0.5n + edge} {vdd} {restore_7 + 1.5n} {vdd} {restore_7 + 1.5n + edge} 0)
-Vwl_other WL_OTHER 0 pwl(0 {vdd} 0.5n {vdd} {0.5n + edge} 0)
+Vwl_other WL_OTHER 0 0
 Vrwl0 RWL0 0 pwl(0 {vdd} 1n {vdd} {1n + edge} 0
 + {read_b0} 0 {read_b0 + edge} {vdd} {read_b0 + read_window} {vdd} {read_b0 + read_window + edge} 0
 + {read_c0} 0 {read_c0 + edge} {vdd} {read_c0 + read_window} {vdd} {read_c0 + read_window + edge} 0)
@@ -73,6 +73,26 @@ Vpre_n PRE_N 0 pwl(0 0
 + {read_c0 - lead - edge} 0 {read_c0 - lead} {vdd} {read_c0 + read_window + lead} {vdd} {read_c0 + read_window + lead + edge} 0
 + {read_b7 - lead - edge} 0 {read_b7 - lead} {vdd} {read_b7 + read_window + lead} {vdd} {read_b7 + read_window + lead + edge} 0
 + {read_c7 - lead - edge} 0 {read_c7 - lead} {vdd} {read_c7 + read_window + lead} {vdd} {read_c7 + read_window + lead + edge} 0)
+
+* STARTING POINT
+* Every latch starts on 0x55. With all eight WL high instead, the operating point found a second solution
+* at ss_m40, in which the cells of a column held the other data and pulled BL against colper's driver.
+.nodeset v(xdut.xr0c0.q)={vdd} v(xdut.xr0c0.qb)=0 v(xdut.xr0c1.q)=0 v(xdut.xr0c1.qb)={vdd} v(xdut.xr0c2.q)={vdd} v(xdut.xr0c2.qb)=0 v(xdut.xr0c3.q)=0 v(xdut.xr0c3.qb)={vdd}
++ v(xdut.xr0c4.q)={vdd} v(xdut.xr0c4.qb)=0 v(xdut.xr0c5.q)=0 v(xdut.xr0c5.qb)={vdd} v(xdut.xr0c6.q)={vdd} v(xdut.xr0c6.qb)=0 v(xdut.xr0c7.q)=0 v(xdut.xr0c7.qb)={vdd}
+.nodeset v(xdut.xr1c0.q)={vdd} v(xdut.xr1c0.qb)=0 v(xdut.xr1c1.q)=0 v(xdut.xr1c1.qb)={vdd} v(xdut.xr1c2.q)={vdd} v(xdut.xr1c2.qb)=0 v(xdut.xr1c3.q)=0 v(xdut.xr1c3.qb)={vdd}
++ v(xdut.xr1c4.q)={vdd} v(xdut.xr1c4.qb)=0 v(xdut.xr1c5.q)=0 v(xdut.xr1c5.qb)={vdd} v(xdut.xr1c6.q)={vdd} v(xdut.xr1c6.qb)=0 v(xdut.xr1c7.q)=0 v(xdut.xr1c7.qb)={vdd}
+.nodeset v(xdut.xr2c0.q)={vdd} v(xdut.xr2c0.qb)=0 v(xdut.xr2c1.q)=0 v(xdut.xr2c1.qb)={vdd} v(xdut.xr2c2.q)={vdd} v(xdut.xr2c2.qb)=0 v(xdut.xr2c3.q)=0 v(xdut.xr2c3.qb)={vdd}
++ v(xdut.xr2c4.q)={vdd} v(xdut.xr2c4.qb)=0 v(xdut.xr2c5.q)=0 v(xdut.xr2c5.qb)={vdd} v(xdut.xr2c6.q)={vdd} v(xdut.xr2c6.qb)=0 v(xdut.xr2c7.q)=0 v(xdut.xr2c7.qb)={vdd}
+.nodeset v(xdut.xr3c0.q)={vdd} v(xdut.xr3c0.qb)=0 v(xdut.xr3c1.q)=0 v(xdut.xr3c1.qb)={vdd} v(xdut.xr3c2.q)={vdd} v(xdut.xr3c2.qb)=0 v(xdut.xr3c3.q)=0 v(xdut.xr3c3.qb)={vdd}
++ v(xdut.xr3c4.q)={vdd} v(xdut.xr3c4.qb)=0 v(xdut.xr3c5.q)=0 v(xdut.xr3c5.qb)={vdd} v(xdut.xr3c6.q)={vdd} v(xdut.xr3c6.qb)=0 v(xdut.xr3c7.q)=0 v(xdut.xr3c7.qb)={vdd}
+.nodeset v(xdut.xr4c0.q)={vdd} v(xdut.xr4c0.qb)=0 v(xdut.xr4c1.q)=0 v(xdut.xr4c1.qb)={vdd} v(xdut.xr4c2.q)={vdd} v(xdut.xr4c2.qb)=0 v(xdut.xr4c3.q)=0 v(xdut.xr4c3.qb)={vdd}
++ v(xdut.xr4c4.q)={vdd} v(xdut.xr4c4.qb)=0 v(xdut.xr4c5.q)=0 v(xdut.xr4c5.qb)={vdd} v(xdut.xr4c6.q)={vdd} v(xdut.xr4c6.qb)=0 v(xdut.xr4c7.q)=0 v(xdut.xr4c7.qb)={vdd}
+.nodeset v(xdut.xr5c0.q)={vdd} v(xdut.xr5c0.qb)=0 v(xdut.xr5c1.q)=0 v(xdut.xr5c1.qb)={vdd} v(xdut.xr5c2.q)={vdd} v(xdut.xr5c2.qb)=0 v(xdut.xr5c3.q)=0 v(xdut.xr5c3.qb)={vdd}
++ v(xdut.xr5c4.q)={vdd} v(xdut.xr5c4.qb)=0 v(xdut.xr5c5.q)=0 v(xdut.xr5c5.qb)={vdd} v(xdut.xr5c6.q)={vdd} v(xdut.xr5c6.qb)=0 v(xdut.xr5c7.q)=0 v(xdut.xr5c7.qb)={vdd}
+.nodeset v(xdut.xr6c0.q)={vdd} v(xdut.xr6c0.qb)=0 v(xdut.xr6c1.q)=0 v(xdut.xr6c1.qb)={vdd} v(xdut.xr6c2.q)={vdd} v(xdut.xr6c2.qb)=0 v(xdut.xr6c3.q)=0 v(xdut.xr6c3.qb)={vdd}
++ v(xdut.xr6c4.q)={vdd} v(xdut.xr6c4.qb)=0 v(xdut.xr6c5.q)=0 v(xdut.xr6c5.qb)={vdd} v(xdut.xr6c6.q)={vdd} v(xdut.xr6c6.qb)=0 v(xdut.xr6c7.q)=0 v(xdut.xr6c7.qb)={vdd}
+.nodeset v(xdut.xr7c0.q)={vdd} v(xdut.xr7c0.qb)=0 v(xdut.xr7c1.q)=0 v(xdut.xr7c1.qb)={vdd} v(xdut.xr7c2.q)={vdd} v(xdut.xr7c2.qb)=0 v(xdut.xr7c3.q)=0 v(xdut.xr7c3.qb)={vdd}
++ v(xdut.xr7c4.q)={vdd} v(xdut.xr7c4.qb)=0 v(xdut.xr7c5.q)=0 v(xdut.xr7c5.qb)={vdd} v(xdut.xr7c6.q)={vdd} v(xdut.xr7c6.qb)=0 v(xdut.xr7c7.q)=0 v(xdut.xr7c7.qb)={vdd}
 
 * TILE
 * 5 fF on each DOUT stands for the user's input.
@@ -117,12 +137,29 @@ let rbl5 = v("xdut.rbl[5]")
 let rbl6 = v("xdut.rbl[6]")
 let rbl7 = v("xdut.rbl[7]")
 let idd = i(vvdd)
+let q0c0 = v(xdut.xr0c0.q)
+let q0c1 = v(xdut.xr0c1.q)
+let q0c2 = v(xdut.xr0c2.q)
+let q0c3 = v(xdut.xr0c3.q)
+let q0c4 = v(xdut.xr0c4.q)
+let q0c5 = v(xdut.xr0c5.q)
+let q0c6 = v(xdut.xr0c6.q)
+let q0c7 = v(xdut.xr0c7.q)
+let q7c0 = v(xdut.xr7c0.q)
+let q7c1 = v(xdut.xr7c1.q)
+let q7c2 = v(xdut.xr7c2.q)
+let q7c3 = v(xdut.xr7c3.q)
+let q7c4 = v(xdut.xr7c4.q)
+let q7c5 = v(xdut.xr7c5.q)
+let q7c6 = v(xdut.xr7c6.q)
+let q7c7 = v(xdut.xr7c7.q)
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat v(rwl0) v(rwl7) v(wl0) v(wl7) v(pre_n)
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 idd
++ q0c0 q0c1 q0c2 q0c3 q0c4 q0c5 q0c6 q0c7 q7c0 q7c1 q7c2 q7c3 q7c4 q7c5 q7c6 q7c7
 .endc
 
 .end

@@ -31,12 +31,17 @@ def rbl(column):
     return f"rbl{column}"
 
 
+def stored(row, column):
+    return f"q{row}c{column}"
+
+
 def names():
     found = ["time", PRECHARGE, SUPPLY_CURRENT]
     for rwl, wl in ROWS.values():
         found += [rwl, wl]
     for column in range(COLUMNS):
         found += [din(column), dout(column), rbl(column)]
+        found += [stored(row, column) for row in ROWS]
     return found
 
 
@@ -114,6 +119,25 @@ def written(data, supply, row, start):
     return word
 
 
+def check_history(data, supply):
+    """Every tested cell holds the word of its last write when it is written again and when it is read.
+
+    A cell that does not was never taken through the history the bench claims, so its read proves nothing.
+    """
+    time, half = data["time"], supply / 2
+    moments = [(row, start, "read") for row, start, _ in reads(data, supply)]
+    for row, (_, wl) in ROWS.items():
+        moments += [(row, start, "write") for start, _ in pulses(time, data[wl], half)[1:]]
+    for row, moment, what in moments:
+        word = written(data, supply, row, moment)
+        for column, bit in enumerate(word):
+            held = at(time, data[stored(row, column)], moment) > half
+            if held != bit:
+                raise ReadError(f"row {row} column {column} holds Q = {int(held)} at the {what} at "
+                                f"{moment * 1e9:.3f} ns, not the {int(bit)} written before: the tested history did "
+                                "not happen")
+
+
 def judge(data, supply):
     """Per read and column: the stored bit, the DOUT verdict, the RBL swing time for a 0 and the dip for a 1."""
     time, half = data["time"], supply / 2
@@ -169,6 +193,7 @@ def energies(data, supply):
 # FIGURES
 
 def figures(data, supply):
+    check_history(data, supply)
     results = judge(data, supply)
     lines = {"dout_errors": sum(entry["error"] for entry in results),
              "reads": len(results)}

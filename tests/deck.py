@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,3 +39,9 @@ def schematic_cells():
     if not path.is_file():
         raise DeckError(f"{path} is missing: run make layouts first")
     return path
+
+
+def flat_nodes(text):
+    """xdut.xr0c0.q of the schematic is xdut.xr0c0_q in the flat extraction, as signoff renames it."""
+    return re.sub(r"(?i)(?<![\w.])(xdut\.)((?:x[\w\[\]]*\.)+)", lambda match: match[1] + match[2].replace(".", "_"),
+                  text)

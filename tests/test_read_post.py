@@ -55,6 +55,8 @@ def waveforms(bits, swing_ps=None, dout_end=None, dips=None, rbl_start=None, cur
             dout[time >= READ[1] - 0.5e-9] = dout_end[column]
         data[f"v(dout{column})"] = dout
         data[f"rbl{column}"] = rbl
+        for row in (0, 7):
+            data[f"q{row}c{column}"] = np.full_like(time, SUPPLY if bit else 0.0)
     data.update(extra or {})
     return data
 
@@ -167,6 +169,22 @@ def test_two_wordlines_at_once_are_refused():
     data["v(rwl7)"] = np.where((data["time"] >= 6e-9) & (data["time"] <= 6.5e-9), SUPPLY, 0.0)
     with pytest.raises(read_post.ReadError, match="high together"):
         read_post.figures(data, SUPPLY)
+
+
+def test_a_cell_that_lost_its_word_before_the_read_is_refused():
+    data = waveforms(WORD)
+    data["q0c2"] = np.where(data["time"] >= 1e-9, 0.0, SUPPLY)
+    with pytest.raises(read_post.ReadError, match="row 0 column 2 holds Q = 0 at the read"):
+        read_post.figures(data, SUPPLY)
+
+
+def test_a_cell_that_held_the_wrong_word_before_its_rewrite_is_refused():
+    # row 0 is written again at 7.5 ns with the same word, and column 5 holds the other value just before
+    data = waveforms(WORD)
+    data["v(wl0)"] = np.where((data["time"] >= 7.5e-9) & (data["time"] <= 7.8e-9), SUPPLY, data["v(wl0)"])
+    data["q0c5"] = np.where((data["time"] >= 7.2e-9) & (data["time"] < 7.6e-9), SUPPLY, data["q0c5"])
+    with pytest.raises(read_post.ReadError, match="row 0 column 5 holds Q = 1 at the write"):
+        read_post.check_history(data, SUPPLY)
 
 
 def test_din_that_moves_during_a_write_is_refused():

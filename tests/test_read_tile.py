@@ -20,7 +20,9 @@ def tile_at_ss_m40(tmp_path_factory):
                           text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     folder = tmp_path_factory.mktemp("read_ss_m40")
-    deck.run(ROOT / "benches" / "read.sp", ROOT / "build" / "extracted" / "arr8x8.spice", folder, "ss", -40)
+    bench = folder / "read_flat.sp"
+    bench.write_text(deck.flat_nodes((ROOT / "benches" / "read.sp").read_text()))
+    deck.run(bench, ROOT / "build" / "extracted" / "arr8x8.spice", folder, "ss", -40)
     result, figures = deck.post("benches/read_post.py", folder)
     assert result.returncode == 0, result.stderr
     assert figures["reads"] == 32

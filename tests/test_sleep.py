@@ -176,14 +176,8 @@ def test_missing_netlist(tmp_path):
 
 # SECOND METHOD
 
-def flat_nodes(text):
-    """xdut.xr0c0.q of the schematic is xdut.xr0c0_q in the flat extraction, as signoff renames it."""
-    return re.sub(r"(?i)(?<![\w.])(xdut\.)((?:x[\w\[\]]*\.)+)", lambda match: match[1] + match[2].replace(".", "_"),
-                  text)
-
-
 def test_flat_nodes():
-    assert flat_nodes("v(xdut.xr7c0.qb) v(xdut.xsw.gh) v(xdut.vdda) v(xdut.rbl[3])") == \
+    assert deck.flat_nodes("v(xdut.xr7c0.qb) v(xdut.xsw.gh) v(xdut.vdda) v(xdut.rbl[3])") == \
         "v(xdut.xr7c0_qb) v(xdut.xsw_gh) v(xdut.vdda) v(xdut.rbl[3])"
 
 
@@ -202,7 +196,7 @@ def tile_files(folder):
     missing = [str(path) for path in needed if not path.is_file()]
     assert not missing, f"signoff extract has not written {', '.join(missing)}"
     bench = folder / "sleep_flat.sp"
-    bench.write_text(flat_nodes(BENCH.read_text()))
+    bench.write_text(deck.flat_nodes(BENCH.read_text()))
     pieces = folder / "pieces.spice"
     pieces.write_text("\n".join(path.read_text() for path in needed[1:]))
     return bench, needed[0], pieces
