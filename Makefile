@@ -6,7 +6,7 @@ SIZES := tests/cases/sizes_cell11t.json
 PERIPHERY := tests/cases/sizes_periphery.json
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff size clean
+.PHONY: all layouts test unit signoff size yield clean
 
 all: $(VENV)/installed layouts
 
@@ -38,6 +38,11 @@ build/arr8x8.gds build/spice/arr8x8.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) sc
 # the full study, outside CI; it rewrites the committed sizes file
 size: $(VENV)/installed
 	PYTHONPATH=$(CURDIR) $(PY) -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7
+
+# READ YIELD
+# the read 0 after a rewrite under threshold mismatch at ss_m40 and sf_m40, outside CI; at most four ngspice runs at once
+yield: $(VENV)/installed
+	$(PY) benches/studies/read_yield.py
 
 # TESTS AND SIGN-OFF
 test: unit signoff

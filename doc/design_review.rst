@@ -240,8 +240,14 @@ The second review of the plan raised three further cases.
        sf_m40, and require a correct DOUT at a yield set for 64 cells. Size
        M9, M10, M11 and the keeper to it, and set the RWL width at which
        DOUT is judged.
-     - The column study below shows the case. The Monte Carlo read column
-       and the sizing that uses it wait in ``blemra:mc``.
+     - The row read_correct_mc runs benches/read_mc.sp (eight extracted
+       cells and colper, 5 ns window) on 40 samples at ss_m40 and sf_m40.
+       On the committed sizes 2 of 40 fail at ss_m40, so the row is listed
+       in ``sram11t:spec:read_correct_mc`` while the sizing study is rerun.
+       ``make yield`` (benches/studies/read_yield.md) puts the failure at
+       1.67 sigma at ss_m40 and 4.55 sigma at sf_m40 against the 3.60 that
+       64 cells need, and 16 of 400 kit mismatch samples at ss_m40 agree
+       with that estimate.
    * - S2
      - medium
      - If the retention switch is driven with the wrong sense, VDDA is left
@@ -344,9 +350,11 @@ R4 belong to the read bench of the tile and are still open.
      - high
      - The read 0 after a rewrite at ss_m40 runs M9 near its threshold, and
        the column study left 2 of 100 mismatch samples unsensed after 20 ns.
-     - not built yet
-     - ``sram11t:spec:read_correct`` and ``blemra:mc`` (see case S1 and the
-       column study below).
+     - The row read_correct_mc reads under kit mismatch at ss_m40 and
+       sf_m40. It is not met on the committed sizes.
+     - ``sram11t:spec:read_correct_mc`` on benches/read_mc.sp and the
+       yield study of ``make yield`` (see case S1); the tile's read bench
+       waits in ``sram11t:spec:read_correct``.
    * - R4
      - low
      - The mirror history (read 0, write 1, read 1) starts a read 1 with G9

@@ -59,7 +59,12 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | leak | benches/leak.sp, benches/leak_post.py | leak_q0_na, leak_q1_na, leak_read0_na (each the worse bitline polarity), hold_leak_na (the worst state) |
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
 | column (blemra size only, not in the configuration) | benches/column.sp | rbl_100mv_ps, dout_ps, dout_errors, dout_errors_guard, rbl_dip_mv |
+| read_mc (eight cell11t and a colper, row read_correct_mc) | benches/read_mc.sp | dout_errors (DOUT not low at the end of the 5 ns window of a read 0 after a rewrite, or low as RWL rose), dout_ps |
 | sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, VRET negative when it sinks), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
+
+## Read yield
+
+`make yield` runs benches/studies/read_yield.py on the committed sizes, outside CI. It moves the threshold of each read-path device of the sizing column by gate offsets at ss_m40 and sf_m40, finds the distance to a failing read 0 along the first-order worst direction and along the direction that `blemra size` uses, and compares that estimate with kit mismatch samples at one point. It runs four ngspice runs at a time and keeps its run folders under /tmp/blemra-studies/read_yield. The results are in benches/studies/read_yield.md.
 
 ## Folders
 
