@@ -40,7 +40,7 @@ class Column:
         for line, name in TESTED.items():
             if self.deck.count(line + "\n") != 1:
                 raise read_yield.YieldError(f"{COLUMN} does not hold '{line}' exactly once")
-            self.deck = self.deck.replace(line + "\n", f"{line}_tested\n")
+            self.deck = self.deck.replace(line + "\n", f"{line.rsplit(' ', 1)[0]} {name}\n")
         self.wire = {"rbl_wire": f"{evaluate.rbl_wire(widths):.4e}"}
 
         found = {**read_yield.device_sizes(self.cell, "cell11t"),
@@ -48,9 +48,8 @@ class Column:
         missing = [name for name in CELL_DEVICES + PERIPHERY_DEVICES if name not in found]
         if missing:
             raise read_yield.YieldError(f"no {', '.join(missing)} in the cell or the column")
-        devices = {name: found[name] for name in CELL_DEVICES + PERIPHERY_DEVICES}
-        self.devices = devices
-        self.sigmas = read_yield.threshold_sigmas(devices, mismatch.threshold_coefficients())
+        self.devices = {name: found[name] for name in CELL_DEVICES + PERIPHERY_DEVICES}
+        self.sigmas = read_yield.threshold_sigmas(self.devices, mismatch.threshold_coefficients())
 
     def run(self, folder, corner, point):
         """Figures of one run with each device moved by point[device] sigma (positive is weaker)."""
