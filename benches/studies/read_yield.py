@@ -31,11 +31,12 @@ TESTED = {
 
 
 class Column:
-    """The sizing column with the tested cell and its periphery moved by gate offsets, one run per folder."""
+    """The sizing column, its cells wired as blemra size wires them, with the tested cell and its periphery moved by
+    gate offsets, one run per folder."""
 
     def __init__(self, widths, out):
         self.out = Path(out)
-        self.cell = netlist.render("cell11t", {"length_um": sizes.LENGTH_UM, "width_um": widths})
+        self.cell = evaluate.wired_cell(netlist.render("cell11t", {"length_um": sizes.LENGTH_UM, "width_um": widths}))
         self.deck = COLUMN.read_text()
         for line, name in TESTED.items():
             if self.deck.count(line + "\n") != 1:
