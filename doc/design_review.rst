@@ -245,8 +245,8 @@ The second review of the plan raised three further cases.
        On the committed sizes 2 of 40 fail at ss_m40, so the row is listed
        in ``sram11t:spec:read_correct_mc`` while the sizing study is rerun.
        ``make yield`` (benches/studies/read_yield.md) puts the failure at
-       1.67 sigma at ss_m40 and 4.55 sigma at sf_m40 against the 3.60 that
-       64 cells need, and 16 of 400 kit mismatch samples at ss_m40 agree
+       1.42 sigma at ss_m40 and 4.30 sigma at sf_m40 against the 3.60 that
+       64 cells need, and 27 of 400 kit mismatch samples at ss_m40 agree
        with that estimate.
    * - S2
      - medium
