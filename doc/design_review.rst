@@ -235,19 +235,18 @@ The second review of the plan raised three further cases.
        the keeper. About 80 mV of threshold shift, summed over M10 and M9,
        makes RBL fall too slowly to reach the sense point within the read,
        so DOUT stays 1. No planned run applies mismatch to the read path.
-     - still open and listed
+     - met by read_correct_mc on the committed sizes
      - Run the read-after-rewrite column under kit mismatch at ss_m40 and
        sf_m40, and require a correct DOUT at a yield set for 64 cells. Size
        M9, M10, M11 and the keeper to it, and set the RWL width at which
        DOUT is judged.
      - The row read_correct_mc runs benches/read_mc.sp (eight extracted
-       cells and colper, 5 ns window) on 40 samples at ss_m40 and sf_m40.
-       On the committed sizes 2 of 40 fail at ss_m40, so the row is listed
-       in ``sram11t:spec:read_correct_mc`` while the sizing study is rerun.
-       ``make yield`` (benches/studies/read_yield.md) puts the failure at
-       1.42 sigma at ss_m40 and 4.30 sigma at sf_m40 against the 3.60 that
-       64 cells need, and 27 of 400 kit mismatch samples at ss_m40 agree
-       with that estimate.
+       cells and colper, 5 ns window) on 40 samples at ss_m40 and sf_m40,
+       and none fails on the committed sizes. ``make yield``
+       (benches/studies/read_yield.md) puts the failure at 5.14 sigma at
+       ss_m40 and beyond 8 sigma at sf_m40 against the 3.60 that 64 cells
+       need. Kit mismatch samples at ss_m40 agree with that estimate where
+       failures are frequent (10 of 400 against 2.4 % predicted).
    * - S2
      - medium
      - If the retention switch is driven with the wrong sense, VDDA is left
@@ -351,7 +350,7 @@ R4 belong to the read bench of the tile and are still open.
      - The read 0 after a rewrite at ss_m40 runs M9 near its threshold, and
        the column study left 2 of 100 mismatch samples unsensed after 20 ns.
      - The row read_correct_mc reads under kit mismatch at ss_m40 and
-       sf_m40. It is not met on the committed sizes.
+       sf_m40, and the read path is sized to the 64-cell yield target.
      - ``sram11t:spec:read_correct_mc`` on benches/read_mc.sp and the
        yield study of ``make yield`` (see case S1); the tile's read bench
        waits in ``sram11t:spec:read_correct``.

@@ -1,6 +1,6 @@
 # Read yield of the read 0 after a rewrite
 
-A tile meets its yield when 99 % of 8x8 tiles read every cell correctly, so each cell may fail the read 0 after a rewrite with a probability of 1.57e-4, which is 3.60 sigma on one side (blemra/mismatch.py). On the committed sizes (M9 0.55, M10 0.38, M11 0.25 um, keeper 0.15/2 um) the read fails at 1.42 sigma at ss_m40 and 4.30 sigma at sf_m40, so ss_m40 misses the target by a wide margin and sf_m40 meets it.
+A tile meets its yield when 99 % of 8x8 tiles read every cell correctly, so each cell may fail the read 0 after a rewrite with a probability of 1.57e-4, which is 3.60 sigma on one side (blemra/mismatch.py). On the committed sizes (M9 1.25, M10 0.47, M11 0.50, M8 1.26 um, keeper 0.15/2 um) the read fails at 5.14 sigma at ss_m40 and lies beyond 8 sigma at sf_m40, so both corners meet the target, ss_m40 with 1.5 sigma to spare. The sizes before them (M9 0.55, M10 0.38, M11 0.25 um) failed at 1.42 sigma at ss_m40.
 
 ## Method
 
@@ -19,78 +19,88 @@ Every run is one ngspice process with one thread in its own folder under /tmp/bl
 
 DOUT time change for a 1 sigma weaker threshold, by central difference (ps per sigma):
 
-| device | sigma (mV) | ss_m40 | sf_m40 |
-|---|---|---|---|
-| M9 (0.55 um) | 14.59 | +558.7 | +225.7 |
-| M10 (0.38 um) | 17.55 | +594.4 | +236.7 |
-| M11 (0.25 um) | 21.63 | +33.7 | +20.0 |
-| M7 (0.21 um) | 23.60 | +0.4 | +0.4 |
-| M8 (0.20 um) | 24.19 | -0.4 | -0.4 |
-| keeper (0.15/2 um) | 4.02 | -7.2 | -3.3 |
-| sense pmos (1.2 um) | 5.57 | +16.2 | +11.9 |
-| sense nmos (0.15 um) | 27.93 | -8.5 | -12.5 |
-| precharge (1.0 um) | 6.10 | -0.1 | -0.1 |
-| output pmos (0.6 um) | 7.88 | -0.1 | -0.3 |
-| output nmos (0.3 um) | 19.75 | +5.4 | +7.2 |
-| DOUT at the nominal point (ps) | | 3446 | 1901 |
+| device | W/L (um) | sigma (mV) | ss_m40 | sf_m40 |
+|---|---|---|---|---|
+| M9 | 1.25/0.13 | 9.68 | +159.5 | +76.8 |
+| M10 | 0.47/0.13 | 15.78 | +226.5 | +107.6 |
+| M11 | 0.50/0.13 | 15.30 | +12.6 | +6.5 |
+| M7 | 0.52/0.13 | 15.00 | +1.0 | +0.6 |
+| M8 | 1.26/0.13 | 9.64 | -0.7 | -0.4 |
+| keeper | 0.15/2 | 4.02 | -2.4 | -0.7 |
+| sense pmos | 1.2/0.13 | 5.57 | +10.8 | +5.4 |
+| sense nmos | 0.15/0.13 | 27.93 | -2.0 | -3.0 |
+| precharge | 1.0/0.13 | 6.10 | -0.1 | -0.0 |
+| output pmos | 0.6/0.13 | 7.88 | -0.1 | -0.2 |
+| output nmos | 0.3/0.13 | 19.75 | +7.2 | +5.1 |
+| DOUT at the nominal point (ps) | | | 1901 | 1177 |
 
-M9 and M10 carry almost all of the spread, because M10 charges M9's gate after the rewrite and M9 runs near its threshold. The long keeper has little mismatch (4 mV) and matters little. Note that a weaker sense nmos or keeper makes the read faster.
+M9 and M10 carry almost all of the spread, because M10 charges M9's gate after the rewrite and M9 runs near its threshold. M10 now leads, since it stayed narrow while M9 more than doubled. The long keeper has little mismatch (4 mV) and matters little. Note that a weaker sense nmos or keeper makes the read faster. On the sizes before, M9 and M10 gave +559 and +594 ps per sigma at ss_m40 from a nominal 3446 ps.
 
 ## Distance to failure
 
-| corner | beta along the worst direction (sigma) | beta along the M9/M10 rule (sigma) | angle between them | linear estimate (sigma) |
-|---|---|---|---|---|
-| ss_m40 | 1.406 to 1.438 | 1.406 to 1.438 | 4.5 deg | 1.90 |
-| sf_m40 | 4.281 to 4.312 | 4.312 to 4.344 | 6.2 deg | 9.44 |
+| sizes | corner | beta along the worst direction (sigma) | beta along the M9/M10 rule (sigma) | angle between them | linear estimate (sigma) |
+|---|---|---|---|---|---|
+| committed | ss_m40 | 5.125 to 5.156 | 5.156 to 5.188 | 5.3 deg | 11.2 |
+| committed | sf_m40 | beyond 8 | beyond 8 | 6.0 deg | 28.8 |
+| before | ss_m40 | 1.406 to 1.438 | 1.406 to 1.438 | 4.5 deg | 1.90 |
+| before | sf_m40 | 4.281 to 4.312 | 4.312 to 4.344 | 6.2 deg | 9.44 |
 
-The worst direction at ss_m40 is 0.684 on M9, 0.728 on M10, 0.041 on M11 and 0.020 on the sense pmos, with every other component under 0.01. The rule's direction (0.639 on M9, 0.769 on M10) lies within 5 degrees of it and gives the same beta within the bisection's step at ss_m40 and 0.03 sigma more at sf_m40. The rule that `blemra size` uses is therefore a close stand-in for the fuller direction on these sizes.
+On the committed sizes the worst direction at ss_m40 is 0.575 on M9, 0.816 on M10, 0.045 on M11, 0.039 on the sense pmos and 0.026 on the output nmos, with every other component under 0.01. The rule's direction (0.523 on M9, 0.852 on M10) lies within about 5 degrees of it and gives a beta at most 0.06 sigma larger. The rule that `blemra size` uses is therefore a close stand-in for the fuller direction, slightly optimistic because it leaves out M11 and the sense pmos. At sf_m40 DOUT still falls after 4227 ps at 8 sigma along the worst direction.
 
-Taken again at the last passing point (1.406 sigma at ss_m40, 4.281 sigma at sf_m40), the sensitivities are about twice as large (ss_m40: M9 +945, M10 +994, M11 +66, sense pmos +31, sense nmos -24, keeper -19 ps per sigma), but their direction turns by only 0.7 degrees at ss_m40 and 1.5 degrees at sf_m40. The bisection along the new direction ends in the same brackets, so the first direction is as close to the most likely failing point as a 0.03 sigma bisection can tell.
+Taken again at the last passing point of ss_m40 (5.125 sigma), the sensitivities are three to four times larger (M9 +680, M10 +951, M11 +48, sense pmos +29, sense nmos -21, keeper -14 ps per sigma), but their direction turns by only 1.6 degrees, and the bisection along the new direction ends in the same bracket. On the sizes before, the turn was 0.7 degrees at ss_m40 and 1.5 degrees at sf_m40, also with unchanged brackets. The first direction is therefore as close to the most likely failing point as a 0.03 sigma bisection can tell.
 
-The linear estimate is (5000 ps - nominal) over the norm of the sensitivities (817 ps per sigma at ss_m40). DOUT's time grows faster than linearly as M9 and M10 weaken (4432 ps at 1 sigma, 4745 ps at 1.25 sigma and 4966 ps at 1.41 sigma along the worst direction at ss_m40), so the linear estimate is too hopeful, and beta must come from the bisection.
+The linear estimate is (5000 ps - nominal) over the norm of the sensitivities (278 ps per sigma at ss_m40). DOUT's time grows faster than linearly as M9 and M10 weaken (2614 ps at 2 sigma, 3837 ps at 4 sigma and 4961 ps at 5.125 sigma along the worst direction at ss_m40), so the linear estimate is far too hopeful, and beta must come from the bisection.
 
-Against the target of 3.60 sigma, ss_m40 is short by about 2.2 sigma and sf_m40 has 0.7 sigma to spare. At 1.42 sigma a cell fails with a probability of about 7.8 %, so under 1 % of tiles would read every cell at ss_m40.
+At 5.14 sigma a cell fails with a probability of about 1.4e-7, against the 1.57e-4 that 99 % of tiles allow. On the sizes before, 1.42 sigma meant about 7.8 % per cell and under 1 % of good tiles at ss_m40.
 
 ## Sampled check
 
-At ss_m40 beta at the 5 ns window is 1.42 sigma, a little nearer than 1.5, which only gives more failures to count, so the samples are judged at the window's end.
+On the committed sizes beta at the 5 ns window is far beyond 2.5 sigma, so the script judges DOUT at 2610 ps after RWL rises, its time at 2 sigma along the worst direction at ss_m40. The bisection at that time gives 1.969 to 2.000 sigma. RWL stays high for the whole 5 ns, so this stands in for a shorter window without moving RWL's falling edge.
 
-| figure | value |
-|---|---|
-| samples (seeds 1 to 400) | 400 |
-| failed | 27 |
-| sampled fraction | 6.75 % |
-| exact 95 % interval | 4.5 to 9.7 % |
-| Phi(-beta) at beta 1.42 (bracket 1.406 to 1.438) | 7.75 % (7.53 to 7.98 %) |
-| DOUT of the 373 samples that fell, mean and standard deviation | 3393 ps, 686 ps |
+| figure | committed sizes, DOUT at 2610 ps | sizes before, DOUT at 5 ns |
+|---|---|---|
+| samples (seeds 1 to 400) | 400 | 400 |
+| failed | 10 | 27 |
+| sampled fraction | 2.50 % | 6.75 % |
+| exact 95 % interval | 1.21 to 4.55 % | 4.50 to 9.67 % |
+| beta (bracket) | 1.98 (1.969 to 2.000) | 1.42 (1.406 to 1.438) |
+| Phi(-beta) | 2.36 % (2.28 to 2.45 %) | 7.75 % (7.53 to 7.98 %) |
+| DOUT of the samples that fell, mean and standard deviation | 1912 ps, 292 ps (all 400) | 3393 ps, 686 ps (373) |
 
-The prediction lies inside the sampled interval and is 1.15 times the sampled fraction. The first-order estimate from threshold shifts of the tested cell and its periphery alone therefore agrees with the kit's full mismatch of the column (all devices, with factuo, dw and dl) at this point. The same study on the column before its cells carried the read path's wiring gave beta 1.656 to 1.688 at ss_m40 (4.73 % predicted) and 16 of 400 samples (4.0 %, 2.3 to 6.4 %), a second point that agrees.
+Each prediction lies inside its sampled interval, at 0.94 and 1.15 times the sampled fraction. The first-order estimate from threshold shifts of the tested cell and its periphery alone therefore agrees with the kit's full mismatch of the column (all devices, with factuo, dw and dl) at both points. None of the 400 samples on the committed sizes failed at the 5 ns window itself. An earlier run on the sizes before, on the column before its cells carried the read path's wiring, gave beta 1.656 to 1.688 (4.73 % predicted) and 16 of 400 samples (4.0 %, 2.3 to 6.4 %), a third point that agrees.
 
 ## Extracted column
 
-benches/read_mc.sp is the signoff bench of the row read_correct_mc on eight extracted cell11t and one colper. `signoff sim signoff/sram11t.toml read_mc -j 4` gave the following on the committed sizes:
+benches/read_mc.sp is the signoff bench of the row read_correct_mc on eight extracted cell11t and one colper. `signoff sim signoff/sram11t.toml read_mc -j 4` gave:
 
-| corner | nominal DOUT (ps) | samples failed | DOUT over the samples that fell (ps) |
-|---|---|---|---|
-| ss_m40 | 3330 | 2 of 40 (seeds 10 and 14) | 2745 to 4962, mean 3224 |
-| sf_m40 | 1843 | 0 of 40 | 1227 to 2899, mean 1833 |
+| sizes | corner | nominal DOUT (ps) | samples failed | DOUT over the samples that fell (ps) |
+|---|---|---|---|---|
+| committed | ss_m40 | 1818 | 0 of 40 | 1327 to 2861, mean 1883 |
+| committed | sf_m40 | 1127 | 0 of 40 | 887 to 1588, mean 1156 |
+| before | ss_m40 | 3330 | 2 of 40 (seeds 10 and 14) | 2745 to 4962, mean 3224 |
+| before | sf_m40 | 1843 | 0 of 40 | 1227 to 2899, mean 1833 |
 
-The sizing column reads 3.5 % slower than the extracted column at ss_m40 (3446 against 3330 ps), and 2 of 40 is in line with the 6.75 % above. The row is therefore listed in signoff/pending until the sizing study is rerun. Note that 40 samples cannot show a failure probability of 1.57e-4 (a cell at the target fails one of 40 samples with a probability of 0.6 %), so the row catches only a read path as weak as today's, and the distance above is the yield estimate.
+The extracted column reads 4 % faster than the sizing column at ss_m40 on the committed sizes (1818 against 1901 ps). Note that 40 samples cannot show a failure probability of 1.57e-4 (a cell at the target fails one of 40 samples with a probability of 0.6 %), so the row catches only a read path as weak as the one before, and the distance above is the yield estimate.
 
 ## Cost
 
+On the committed sizes:
+
 | part | runs | core-seconds |
 |---|---|---|
-| sensitivities (2 corners, 1 nominal and 22 moved runs each) | 46 | 123 |
-| distance (4 bisections) | 38 | 100 |
-| second linearisation (11 runs and one bisection at each corner) | 41 | 103 |
-| sampled check (400 samples at ss_m40) | 400 | 972 |
-| whole study, `/usr/bin/time -v` | 525 | 1299 (6 min 4 s of wall time on 4 cores, beside a sizing study) |
-| read_mc bench, 40 samples at 2 corners | 80 | 114 (37 s of wall time on 4 cores) |
+| sensitivities (2 corners, 1 nominal and 22 moved runs each) | 46 | 108 |
+| distance (4 bisections) | 30 | 71 |
+| second linearisation (11 runs and one bisection at ss_m40) | 22 | 53 |
+| sampled check (a limit run, a bisection at 2610 ps and 400 samples at ss_m40) | 409 | 986 |
+| whole study, `/usr/bin/time -v` | 507 | 1220 (5 min 56 s of wall time on 4 cores) |
+| read_mc bench, 40 samples at 2 corners | 80 | 104 (29 s of wall time on 4 cores) |
+
+On the sizes before, the whole study took 1299 core-seconds and the bench 114.
 
 ## Limits
 
 - The bisection along any fixed direction gives an upper bound on the true distance. One second linearisation left beta unchanged, which supports the first direction but does not prove that no other region fails closer.
-- Gate offsets move only the thresholds. The sampled check adds factuo, dw and dl and every other device, and it agrees at 1.42 and 1.67 sigma, but we have not checked the estimate nearer 3.6 sigma.
+- Gate offsets move only the thresholds. The sampled check adds factuo, dw and dl and every other device, and it agrees at 1.42, 1.67 and 1.98 sigma, but we have not checked the estimate nearer 3.6 sigma or at 5 sigma.
+- The sampled point on the committed sizes judges DOUT at 2610 ps inside a 5 ns RWL pulse, not at the end of a shorter pulse.
 - `blemra size` moves M9 and M10 in every cell of both columns, and this study moves the tested cell only. The other rows hold 1, so their M9 is off either way.
-- The sizing column carries 9.44 fF of RBL wire from `evaluate.rbl_wire` and the cell wiring of blemra/tech.py, and the bench carries the extracted cells, colper and 0.07 fF of joints.
+- The sizing column carries 10.86 fF of RBL wire from `evaluate.rbl_wire` on the committed sizes and the cell wiring of blemra/tech.py, which was taken from the cell before (M9 0.55 um). The bench carries the extracted cells, colper and 0.07 fF of joints.
