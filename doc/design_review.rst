@@ -351,9 +351,9 @@ R4 belong to the read bench of the tile and are still open.
        the column study left 2 of 100 mismatch samples unsensed after 20 ns.
      - The row read_correct_mc reads under kit mismatch at ss_m40 and
        sf_m40, and the read path is sized to the 64-cell yield target.
-     - ``sram11t:spec:read_correct_mc`` on benches/read_mc.sp and the
-       yield study of ``make yield`` (see case S1); the tile's read bench
-       waits in ``sram11t:spec:read_correct``.
+     - The row read_correct_mc on benches/read_mc.sp, the yield study of
+       ``make yield`` (see case S1) and the row read_correct on the tile's
+       read bench (benches/read.sp).
    * - R4
      - low
      - The mirror history (read 0, write 1, read 1) starts a read 1 with G9
