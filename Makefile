@@ -9,7 +9,7 @@ KPEX_VENV := .venv-kpex
 KPEX_VERSION := 0.6.12
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff size pex2 clean
+.PHONY: all layouts test unit signoff size pex2 yield clean
 
 all: $(VENV)/installed layouts
 
@@ -63,6 +63,11 @@ pex2: $(VENV)/installed $(KPEX_VENV)/installed build/extracted/arr8x8.spice
 		--gds $(KPEX_OUT)/arr8x8_labelled.gds --out-dir $(KPEX_OUT) --out-netlist $(KPEX_OUT)/arr8x8.spice \
 		> $(KPEX_OUT)/extract.out 2>&1 || { tail -20 $(KPEX_OUT)/extract.out; exit 1; }
 	PYTHONPATH=$(CURDIR) $(PY) -m blemra pex build/extracted/arr8x8.spice $(KPEX_OUT)/arr8x8.spice
+
+# READ YIELD
+# the read 0 after a rewrite under threshold mismatch at ss_m40 and sf_m40, outside CI; at most four ngspice runs at once
+yield: $(VENV)/installed
+	$(PY) benches/studies/read_yield.py
 
 # TESTS AND SIGN-OFF
 test: unit signoff

@@ -235,13 +235,18 @@ The second review of the plan raised three further cases.
        the keeper. About 80 mV of threshold shift, summed over M10 and M9,
        makes RBL fall too slowly to reach the sense point within the read,
        so DOUT stays 1. No planned run applies mismatch to the read path.
-     - still open and listed
+     - met by read_correct_mc on the committed sizes
      - Run the read-after-rewrite column under kit mismatch at ss_m40 and
        sf_m40, and require a correct DOUT at a yield set for 64 cells. Size
        M9, M10, M11 and the keeper to it, and set the RWL width at which
        DOUT is judged.
-     - The column study below shows the case. The Monte Carlo read column
-       and the sizing that uses it wait in ``blemra:mc``.
+     - The row read_correct_mc runs benches/read_mc.sp (eight extracted
+       cells and colper, 5 ns window) on 40 samples at ss_m40 and sf_m40,
+       and none fails on the committed sizes. ``make yield``
+       (benches/studies/read_yield.md) puts the failure at 5.14 sigma at
+       ss_m40 and beyond 8 sigma at sf_m40 against the 3.60 that 64 cells
+       need. Kit mismatch samples at ss_m40 agree with that estimate where
+       failures are frequent (10 of 400 against 2.4 % predicted).
    * - S2
      - medium
      - If the retention switch is driven with the wrong sense, VDDA is left
@@ -344,9 +349,11 @@ R4 belong to the read bench of the tile and are still open.
      - high
      - The read 0 after a rewrite at ss_m40 runs M9 near its threshold, and
        the column study left 2 of 100 mismatch samples unsensed after 20 ns.
-     - not built yet
-     - ``sram11t:spec:read_correct`` and ``blemra:mc`` (see case S1 and the
-       column study below).
+     - The row read_correct_mc reads under kit mismatch at ss_m40 and
+       sf_m40, and the read path is sized to the 64-cell yield target.
+     - The row read_correct_mc on benches/read_mc.sp, the yield study of
+       ``make yield`` (see case S1) and the row read_correct on the tile's
+       read bench (benches/read.sp).
    * - R4
      - low
      - The mirror history (read 0, write 1, read 1) starts a read 1 with G9
