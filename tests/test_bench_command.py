@@ -37,6 +37,8 @@ def recorder(tmp_path):
      ["sim", "signoff/sram11t.toml", "snm", "--corner", "fs_m40"]),
     (["write", "--corner", "tt", "--temp", "27", "--vdd", "1.1"],
      ["sim", "signoff/sram11t.toml", "write", "--corner", "tt_27", "--schematic", "--at", "vdd=1.1"]),
+    (["read", "--corner", "ss", "--temp", "-40", "--extracted"],
+     ["sim", "signoff/sram11t.toml", "read", "--corner", "ss_m40"]),
 ])
 def test_command_line(recorder, arguments, expected):
     path, called = recorder
@@ -57,7 +59,7 @@ def test_leak_runs_at_the_supply_of_its_row(recorder):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["read", "--corner", "ss", "--temp", "125"], "no bench named 'read'"),
+    (["nobench", "--corner", "ss", "--temp", "125"], "no bench named 'nobench'"),
     (["write", "--corner", "xx", "--temp", "27"], "invalid choice: 'xx'"),
     (["write", "--corner", "ss", "--temp", "100"], "no corner at ss and 100 C"),
     (["write", "--corner", "ss", "--temp", "hot"], "invalid int value: 'hot'"),

@@ -58,7 +58,7 @@ def test_bitlines_follow_the_bitcell(name):
 
 
 def test_the_bitline_helper_sees_two_pitches():
-    assert cell11t.bitlines(SIZED) != cell11t.bitlines(SETS["all largest"])
+    assert cell11t.bitlines(FIRST) != cell11t.bitlines(SETS["all largest"])
 
 
 @pytest.mark.parametrize("name", ["sized", "narrowest pitch"])

@@ -22,8 +22,10 @@ LEAK_CORNER = "tt_27"
 MISMATCH_CORNER = "tt_27"
 PARALLEL = 3  # signoff calls at once
 
-# The column bench is the optimiser's own and no signoff bench yet, so its figures are not compared.
-UNCHECKED_BENCHES = {"column"}
+# The two column benches are the optimiser's own stand-ins for the tile's read bench, so signoff cannot re-simulate
+# them. tests/test_read_tile.py compares the column's RBL time with the tile's at ss_m40, and
+# benches/studies/read_yield.md the shifted column's distance in sigma with sampled mismatch.
+UNCHECKED_BENCHES = {"column", "column_hs"}
 
 # The leak bench also prints each state, each bitline polarity and the node levels of the read-0 state. Only
 # the row's figure must be in the sizes file, and any of the others that it holds is compared.

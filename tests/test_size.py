@@ -409,7 +409,9 @@ def test_short_study_on_ngspice(tmp_path):
         assert name in figures, name
     assert data["mismatch"]["tt_27"]["snm.read_snm_mv"]["samples"] == 40
     assert set(data["faults"]) == {"q_short_n", "pullup_wide"}
-    assert all(judged["judged"] for name, judged in data["rows"].items())
+    # read_correct_hs holds at ss_m40 and sf_m40 only, which this study does not run
+    assert data["rows"]["read_correct_hs"] == {"figure": "column_hs.dout_errors_guard", "judged": False}
+    assert all(judged["judged"] for name, judged in data["rows"].items() if name != "read_correct_hs")
 
 
 # RBL WIRE AGAINST THE EXTRACTED CORE
