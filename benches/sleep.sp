@@ -1,7 +1,8 @@
 sleep: VDDA against VRET and the supply currents of arr8x8 at the DC point with SLEEP high
 
-* Newton needs up to 109 iterations at ss_m40 on the schematic.
-.option itl1=500
+* Newton needs more than 500 iterations at ss_m40 on the extracted tile of the present sizes. With fewer it
+* fell back to gmin stepping, which left every latch at its metastable point with Q and QB at 305 mV.
+.option itl1=5000
 
 .param vret=0.6
 
