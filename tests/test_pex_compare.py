@@ -135,16 +135,18 @@ def test_error_line_and_exit_code(tmp_path):
 # HAND FIGURE
 # RBL[0]'s wiring in build/arr8x8.gds (blemra.checks.wiring), and the kit's coefficients from
 # libs.tech/magic/ihp-sg13g2-extract.tech, nominal variant, in aF/um2 and aF/um.
-SHAPES = {"Metal1": (1.207, 16.54), "Metal2": (2.008, 21.80), "Metal3": (8.941, 89.81)}  # um2, um
+TILE = ROOT / "build" / "arr8x8.gds"
+SHAPES = {"Metal1": (1.438, 19.42), "Metal2": (1.996, 21.68), "Metal3": (11.189, 112.29)}  # um2, um
 SUBSTRATE = {"Metal1": (35.015, 39.585), "Metal2": (18.180, 34.798), "Metal3": (11.994, 31.352)}
 SIDEWALL = (37.679, -0.045)  # Metal3 to Metal3, c * run / (spacing + offset)
 
 # Metal3 of other nets beside RBL[0]'s line, as measured: (run, spacing) in um
-BESIDE = sorted([(41.53, 2.165), (40.87, 1.435), (41.82, 1.945), (5.13, 0.31), (3.175, 0.37)] + [(7.17, 1.1)] * 4)
+BESIDE = sorted([(52.77, 2.105), (52.11, 1.375), (53.06, 1.885), (5.13, 0.31), (3.175, 0.37)] + [(9.57, 1.04)] * 4)
 
-# Only the nearest line on each side couples. Left: the core's four VDDA pieces, a colper piece, and BL[0] along the
-# rest of its run. Right: a colper piece and BLB[0] along the rest; BL[1] at 1.945 um lies behind BLB[0].
-NEAREST = [(4 * 7.17, 1.1), (5.13, 0.31), (41.53 - 4 * 7.17 - 5.13, 2.165), (3.175, 0.37), (40.87 - 3.175, 1.435)]
+# Only the nearest line on each side couples. Left: the core's four VDDA pieces, a colper SENSE piece, and BL[0]
+# where neither is in front of it. The SENSE piece starts 3.175 um below BL[0], so it hides only 1.955 um of BL[0].
+# Right: a colper SENSE piece below BLB[0], and BLB[0]; BL[1] at 1.885 um lies behind BLB[0].
+NEAREST = [(4 * 9.57, 1.04), (5.13, 0.31), (52.77 - 4 * 9.57 - 1.955, 2.105), (3.175, 0.37), (52.11, 1.375)]
 HAND_WINDOW = 0.35
 
 
@@ -158,23 +160,26 @@ def hand_rbl_ff():
 
 def test_hand_figure_catches_a_factor_of_2():
     hand = hand_rbl_ff()
-    assert hand == pytest.approx(7.70, abs=0.01)
+    assert hand == pytest.approx(9.52, abs=0.01)
     for wrong in (2 * hand / (1 - HAND_WINDOW), hand / (1 + HAND_WINDOW) / 2):
         assert abs(hand - wrong) > HAND_WINDOW * wrong
 
 
-@pytest.mark.skipif(not (ROOT / "build" / "arr8x8.gds").is_file(), reason="build/arr8x8.gds is not built")
+# A missing tile or signoff fails these two rather than skipping them, so the hand figure can't go unchecked.
 def test_hand_figure_geometry():
     from blemra.checks import wiring
 
-    shapes, beside = wiring.net_wiring(ROOT / "build" / "arr8x8.gds", "RBL[0]")
+    if not TILE.is_file():
+        pytest.fail(f"{TILE} is not built, so RBL[0]'s geometry can't be measured: run make first")
+    shapes, beside = wiring.net_wiring(TILE, "RBL[0]")
     for layer, (area, perimeter) in SHAPES.items():
         assert shapes[layer] == (pytest.approx(area, rel=0.01), pytest.approx(perimeter, rel=0.01))
     assert sorted((round(run, 3), round(spacing, 3)) for run, spacing in beside) == BESIDE
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not on PATH")
 def test_hand_figure_against_magic():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so Magic's figure for RBL[0] can't be held to the hand figure")
     done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "arr8x8"], cwd=ROOT, capture_output=True,
                           text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr

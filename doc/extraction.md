@@ -31,50 +31,50 @@ Names are put in upper case, a backslash before $ is removed, a bus bit written 
 
 ## Results
 
-Run on 2026-12-25 with `make pex2` on the layouts drawn at bfb4103, which branch kpex leaves unchanged (Magic 8.3.629, klayout-pex 0.6.12, KLayout 0.30.8 for kpex's LVS):
+Run on 2026-12-25 with `make pex2` on the layouts drawn at 626dc51, the head of main after the cell was resized (Magic 8.3.629, klayout-pex 0.6.12, KLayout 0.30.8 for kpex's LVS):
 
 | net | Magic (fF) | kpex 2.5D (fF) | difference | result |
 |---|---|---|---|---|
-| RBL[0] | 8.972 | 5.769 | -35.7 % | miss |
-| RBL[1] | 8.970 | 5.759 | -35.8 % | miss |
-| RBL[2] | 8.970 | 5.760 | -35.8 % | miss |
-| RBL[3] | 8.974 | 5.784 | -35.5 % | miss |
-| RBL[4] | 8.969 | 5.755 | -35.8 % | miss |
-| RBL[5] | 8.968 | 5.755 | -35.8 % | miss |
-| RBL[6] | 8.969 | 5.756 | -35.8 % | miss |
-| RBL[7] | 8.991 | 5.810 | -35.4 % | miss |
-| BL[0] | 10.705 | 6.545 | -38.9 % | miss |
+| RBL[0] | 10.515 | 6.802 | -35.3 % | miss |
+| RBL[1] | 10.513 | 6.789 | -35.4 % | miss |
+| RBL[2] | 10.513 | 6.790 | -35.4 % | miss |
+| RBL[3] | 10.517 | 6.813 | -35.2 % | miss |
+| RBL[4] | 10.512 | 6.786 | -35.4 % | miss |
+| RBL[5] | 10.513 | 6.786 | -35.4 % | miss |
+| RBL[6] | 10.513 | 6.788 | -35.4 % | miss |
+| RBL[7] | 10.533 | 6.846 | -35.0 % | miss |
+| BL[0] | 13.415 | 8.228 | -38.7 % | miss |
 
-Every net misses the 20 % limit, and kpex is lower on every one by 35 to 39 %. The gap is spread over all neighbours rather than one missing term. On RBL[0] kpex gives 1.24 fF to VSS against Magic's 1.61 fF, 0.77 fF to BLB[0] against 1.48 fF, 0.76 fF to VDDA against 1.38 fF and 0.59 fF to the column's SENSE against 1.02 fF. We have not found which extractor is nearer the truth. A field-solver run of one column would settle it.
+Every net misses the 20 % limit, and kpex is lower on every one by 35 to 39 %, as it was on the layout before the resize. The gap is spread over all neighbours rather than one missing term. On RBL[0] kpex gives 1.46 fF to VSS against Magic's 1.92 fF, 0.95 fF to BLB[0] against 1.85 fF, 1.03 fF to VDDA against 1.86 fF and 0.58 fF to the column's SENSE against 1.02 fF. kpex names VDDA $121, because VDDA has no label at the top of the tile. We have not found which extractor is nearer the truth. A field-solver run of one column would settle it.
 
-One `make pex2` took 7 min 52 s, with the layouts rebuilt and Magic's extraction run again (about 35 s and 3 s). Nearly all the rest is kpex's 2.5D engine, which used one core despite `--threads 3`. Its LVS took about 3 s. The install of .venv-kpex took 24 s. kpex's own output goes to build/kpex/extract.out, because a file named kpex.log in kpex's output folder does not survive the run.
+One `make pex2` took 7 min 7 s. That run installed .venv-kpex afresh (23 s) but found the layouts built and Magic's extraction current, so neither was run again. Alone, `signoff extract` on the tile takes 2.5 s. kpex took 6 min 38 s, nearly all of it in the 2.5D engine, which used one core despite `--threads 3`. Its LVS took 6 s. kpex's own output goes to build/kpex/extract.out, because a file named kpex.log in kpex's output folder does not survive the run.
 
 ## Hand figure
 
-RBL[0] runs on Metal3, 0.2 um wide and 44.7 um long from its colper to the top of the core, with Metal1 and Metal2 pieces under the via stacks of the eight M11 drains and in colper. The geometry was measured on build/arr8x8.gds with klayout.db (blemra/checks/wiring.py, Metal1 to Metal3 joined through Via1 and Via2). The coefficients are the kit's, from libs.tech/magic/ihp-sg13g2-extract.tech, nominal variant (kpex's tech file for ihp-sg13g2 holds the same values).
+RBL[0] runs on Metal3, 0.2 um wide and 55.9 um long from its colper to the top of the core, with Metal1 and Metal2 pieces under the via stacks of the eight M11 drains and in colper. The geometry was measured on build/arr8x8.gds at 626dc51 with klayout.db (blemra/checks/wiring.py, Metal1 to Metal3 joined through Via1 and Via2). The coefficients are the kit's, from libs.tech/magic/ihp-sg13g2-extract.tech, nominal variant (kpex's tech file for ihp-sg13g2 holds the same values).
 
 | part | measure | coefficient | aF |
 |---|---|---|---|
-| Metal1, area over substrate | 1.207 um2 | 35.015 aF/um2 | 42 |
-| Metal1, fringe | 16.54 um | 39.585 aF/um | 655 |
-| Metal2, area over substrate | 2.008 um2 | 18.180 aF/um2 | 37 |
-| Metal2, fringe | 21.80 um | 34.798 aF/um | 759 |
-| Metal3, area over substrate | 8.941 um2 | 11.994 aF/um2 | 107 |
-| Metal3, fringe | 89.81 um | 31.352 aF/um | 2816 |
-| Metal3 beside VDDA pieces in the core | 4 x 7.17 um at 1.10 um | 37.679 aF / (s - 0.045 um) | 1024 |
-| Metal3 beside colper, left | 5.13 um at 0.31 um | same | 729 |
-| Metal3 beside BL[0], rest of the left side | 7.72 um at 2.165 um | same | 137 |
-| Metal3 beside colper, right | 3.175 um at 0.37 um | same | 368 |
-| Metal3 beside BLB[0], rest of the right side | 37.70 um at 1.435 um | same | 1022 |
-| total | | | 7696 |
+| Metal1, area over substrate | 1.438 um2 | 35.015 aF/um2 | 50 |
+| Metal1, fringe | 19.42 um | 39.585 aF/um | 769 |
+| Metal2, area over substrate | 1.996 um2 | 18.180 aF/um2 | 36 |
+| Metal2, fringe | 21.68 um | 34.798 aF/um | 754 |
+| Metal3, area over substrate | 11.189 um2 | 11.994 aF/um2 | 134 |
+| Metal3, fringe | 112.29 um | 31.352 aF/um | 3521 |
+| Metal3 beside VDDA pieces in the core | 4 x 9.57 um at 1.04 um | 37.679 aF / (s - 0.045 um) | 1450 |
+| Metal3 beside SENSE in colper, left | 5.13 um at 0.31 um | same | 729 |
+| Metal3 beside BL[0], rest of the left side | 12.535 um at 2.105 um | same | 229 |
+| Metal3 beside SENSE in colper, right | 3.175 um at 0.37 um | same | 368 |
+| Metal3 beside BLB[0] | 52.11 um at 1.375 um | same | 1476 |
+| total | | | 9517 |
 
-Only the nearest Metal3 line on each side is counted. BL[1] lies behind BLB[0] and is left out. The figure ignores the lateral coupling of the Metal1 and Metal2 pieces and the overlap with wires below the line, which make it low, and it keeps the full fringe to substrate beside a near neighbour, which makes it high.
+Only the nearest Metal3 line on each side is counted. On the left, BL[0] runs 52.77 um beside RBL[0], and the four VDDA pieces and 1.955 um of the SENSE piece lie in front of it, because that piece starts 3.175 um below BL[0]. On the right, the SENSE piece lies wholly below BLB[0]. BL[1] lies behind BLB[0] and is left out. The figure ignores the lateral coupling of the Metal1 and Metal2 pieces and the overlap with wires below the line, which make it low, and it keeps the full fringe to substrate beside a near neighbour, which makes it high.
 
-The hand figure of 7.70 fF lies 14 % under Magic's 8.97 fF and 33 % over kpex's 5.77 fF. tests/test_pex_compare.py holds the hand figure within 35 % of Magic's extraction in CI, a window that a factor of 2 in Magic's figure in either direction would leave. It also measures the geometry again so that a layout change can't leave the stated numbers stale. Both extractors are within 35 % of the hand figure, so it rules out a factor of 2 in either, but it can't decide between them.
+The hand figure of 9.52 fF lies 9.5 % under Magic's 10.52 fF and 40 % over kpex's 6.80 fF. tests/test_pex_compare.py holds the hand figure within 35 % of Magic's extraction, a window that a factor of 2 in Magic's figure in either direction would leave. It also measures the geometry again so that a layout change can't leave the stated numbers stale. Both tests fail, rather than skip, when build/arr8x8.gds is not built or signoff is not on PATH. Magic is 10 % over the hand figure and kpex 29 % under it, so the hand figure rules out a factor of 2 in either extractor, but it can't decide between them.
 
 ## Not done
 
 - The 20 % agreement is not met. It is a miss of 35 to 39 % on every compared net, with kpex lower.
 - No field-solver reference: FasterCap and FastCap2 are not installed, so neither extractor was checked against a solve.
-- Only RBL[0] has a hand figure. BL[0] and the other columns rely on the extractors alone, though RBL[1] to RBL[7] agree with RBL[0] within 0.3 % in Magic's extraction and 0.8 % in kpex's.
+- Only RBL[0] has a hand figure. BL[0] and the other columns rely on the extractors alone, though RBL[1] to RBL[7] agree with RBL[0] within 0.2 % in Magic's extraction and 0.7 % in kpex's.
 - kpex's RC mode and its Magic engine were not run.
