@@ -28,10 +28,10 @@ Xcolper DIN DOUT PRE_N BL BLB RBL VDD VSS colper
 Cdout DOUT VSS 5f
 
 * RBL WIRE
-* Summing every capacitor on the net, each RBL of the extracted arr8x8 carries 10.017 to 10.038 fF (rbl[0]
-* 10.020 fF), the extracted cell11t 0.867 fF and colper 3.031 fF. Eight cells and colper hold 9.966 fF, so the
-* tile adds 0.05 to 0.07 fF of joints between the cells and colper. The largest is taken. The sizes before
-* (M9 0.55 um) gave the same joints on 8.97 fF.
+* Summing every capacitor on the net, each RBL of the extracted arr8x8 carries 10.512 to 10.533 fF (rbl[0]
+* 10.515 fF), the extracted cell11t 0.929 fF and colper 3.031 fF. Eight cells and colper hold 10.462 fF, so the
+* tile adds 0.05 to 0.07 fF of joints between the cells and colper. The largest is taken. The sizes of the two
+* earlier sizing studies gave the same joints.
 Cwire RBL VSS 0.07f
 
 * WRITE DATA

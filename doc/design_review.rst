@@ -242,11 +242,13 @@ The second review of the plan raised three further cases.
        DOUT is judged.
      - The row read_correct_mc runs benches/read_mc.sp (eight extracted
        cells and colper, 5 ns window) on 40 samples at ss_m40 and sf_m40,
-       and none fails on the committed sizes. ``make yield``
-       (benches/studies/read_yield.md) puts the failure at 5.14 sigma at
-       ss_m40 and beyond 8 sigma at sf_m40 against the 3.60 that 64 cells
-       need. Kit mismatch samples at ss_m40 agree with that estimate where
-       failures are frequent (10 of 400 against 2.4 % predicted).
+       and none fails on the committed sizes of the third sizing study
+       (the slowest DOUT falls 2992 ps after RWL rises at ss_m40 and
+       1660 ps at sf_m40). ``make yield`` (benches/studies/read_yield.md)
+       puts the failure at 4.45 sigma at ss_m40 and 7.83 sigma at sf_m40
+       against the 3.60 that 64 cells need. Kit mismatch samples at
+       ss_m40 agree with that estimate where failures are frequent (9 of
+       400 against 2.2 % predicted).
    * - S2
      - medium
      - If the retention switch is driven with the wrong sense, VDDA is left
@@ -353,7 +355,9 @@ R4 belong to the read bench of the tile and are still open.
        sf_m40, and the read path is sized to the 64-cell yield target.
      - The row read_correct_mc on benches/read_mc.sp, the yield study of
        ``make yield`` (see case S1) and the row read_correct on the tile's
-       read bench (benches/read.sp).
+       read bench (benches/read.sp). On the committed sizes no sample of
+       read_correct_mc fails, the slowest reads at ss_m40 in 2992 ps of
+       the 5 ns window, and the read path fails at 4.45 sigma at ss_m40.
    * - R4
      - low
      - The mirror history (read 0, write 1, read 1) starts a read 1 with G9
