@@ -281,9 +281,9 @@ The second review of the plan raised three further cases.
        BL/BLB at 1.2 V and 0 V in both polarities for each state, sums the
        current delivered by every source and reports the worst.
      - benches/leak.sp keeps the periphery at a fixed 1.2 V while the row
-       sets {vdd} to 0.6 V. The leakage study below gives 28.4 pA against
-       18.5 pA with shared terminals. The bench, which measures later, gives
-       30.1 pA on the schematic and 29.5 pA on the extracted cell, 34 times
+       sets {vdd} to 0.6 V. The leakage study below gives 78.5 pA against
+       45.7 pA with shared terminals. The bench, which measures later, gives
+       87.4 pA on the schematic and 86.3 pA on the extracted cell, 12 times
        under the 1 nA row. ``test_schematic_against_study`` requires the
        bench's figure to lie between the study's and 8 % above it.
 
@@ -393,10 +393,11 @@ R4 belong to the read bench of the tile and are still open.
 Studies
 -------
 
-Both studies ran on the schematic netlist of the first sizes, which
-``make layouts`` then wrote to build/spice/cell11t.spice. That file now
-holds the sized cell, so a new run of either study simulates the sized
-cell, not the first sizes.
+The read column study ran on the schematic netlist of the first sizes,
+which ``make layouts`` then wrote to build/spice/cell11t.spice. That file now
+holds the sized cell, so a new run of it simulates the sized cell, not the
+first sizes. The leakage study was run again on the committed sizes of
+tests/cases/sizes_cell11t.json (M1_M3 0.33 um, M5_M6 1.03 um).
 
 Each run has its own folder under /tmp/blemra-studies, with the kit's
 .spiceinit and one ngspice thread. No waveforms are written. The study
@@ -501,28 +502,29 @@ of the currents delivered by all sources, averaged over 9 to 10 us.
      - BL 1.2 V, BLB 0 V, RBL 1.2 V
      - BL 0 V, BLB 1.2 V, RBL 1.2 V
    * - Q = 0
-     - 18.4 pA
-     - 28.2 pA
-     - 19.4 pA
+     - 45.6 pA
+     - 78.4 pA
+     - 36.1 pA
    * - Q = 1
-     - 11.4 pA
-     - 8.2 pA
-     - 17.0 pA
+     - 33.7 pA
+     - 18.6 pA
+     - 60.9 pA
    * - after a read 0
-     - 18.5 pA
-     - 28.4 pA
-     - 19.6 pA
+     - 45.7 pA
+     - 78.5 pA
+     - 36.2 pA
 
-The worst figure is 28.4 pA at the tile's bias against 18.5 pA with shared
-terminals (154%). RBL adds 4.3 pA through M11 (10.8 pA against 6.5 pA).
-The bitline at 1.2 V adds 2.1 pA through M5, and VDDA adds 3.5 pA that flows
-through M3 and M6 into the bitline at 0 V. The case is right about the bias,
-and the row still holds by a wide margin at the first sizes. The falling
-VDDA couples G8 below ground, and G8 recovers slowly, so the Q = 0 and
-read-0 figures are still rising a little at 10 us.
+The worst figure is 78.5 pA at the tile's bias against 45.7 pA with shared
+terminals (172%). RBL adds 5.6 pA through M11 (14.0 pA against 8.4 pA).
+The bitline at 1.2 V adds 11.3 pA through M5, and VDDA adds 16.0 pA that
+flows through M3 and M6 into the bitline at 0 V. Both bitline paths pass
+the access pair while it is off, and it is 1.03 um wide against 0.30 um at
+the first sizes. The case is right about the bias, and the row still holds
+by a wide margin. The falling VDDA couples G8 below ground, and G8 recovers
+slowly, so the Q = 0 and read-0 figures are still rising at 10 us.
 
-After a read 0, G9 is still at 512 mV at 10 us and N is at ground. At the
-first sizes, N is also at ground in the plain Q = 0 state, because G9 rests
-at 207 mV and M8 is off. The read-0 state therefore leads the Q = 0 state by
-only 0.2 pA at the tile's bias (0.1 pA with shared terminals). A test that
-the read-0 state is the largest needs a tolerance for this.
+After a read 0, G9 is still at 528 mV at 10 us and N is at ground. N is also
+at ground in the plain Q = 0 state, because G9 rests at 209 mV and M8 is
+off. The read-0 state therefore leads the Q = 0 state by only 0.14 pA at the
+tile's bias (0.05 pA with shared terminals). A test that the read-0 state is
+the largest needs a tolerance for this.
