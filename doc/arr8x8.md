@@ -39,7 +39,7 @@ signoff finds no DRC violation in arr8x8 without its density rules (the tile's f
 
 ### The supply switch in the tile
 
-The header's eight 1 um fingers are sized for a full-row write and for the wake. On the tile schematic, a write that flips all eight bits of a row drops VDDA by 36 to 42 mV at seven corners, inside the 60 mV that the pattern bench's own row will allow, and VDDA is back within 20 mV of VDD 0.31 to 0.50 ns after SLEEP falls (benches/studies/header_droop.md). The 2 um retention switch pulls VDDA down to VRET within 20 mV 1.2 to 3.4 ns after SLEEP rises there. In the extracted pswitch the header's gate rises 192 to 299 ps before the retention switch's gate falls, and the retention gate rises 213 to 325 ps before the header's falls (benches/studies/pswitch_edges.md).
+The header's eight 1 um fingers are sized for a full-row write and for the wake. On the tile schematic, a write that flips all eight bits of a row drops VDDA by 41 to 46 mV at seven corners, inside the 60 mV that the pattern bench's own row will allow, and VDDA is back within 20 mV of VDD 0.39 to 0.64 ns after SLEEP falls (benches/studies/header_droop.md). The 2 um retention switch pulls VDDA down to VRET within 20 mV 2.0 to 5.8 ns after SLEEP rises there. In the extracted pswitch the header's gate rises 192 to 299 ps before the retention switch's gate falls, and the retention gate rises 213 to 325 ps before the header's falls (benches/studies/pswitch_edges.md).
 
 ### The sleep point
 
