@@ -283,9 +283,9 @@ The second review of the plan raised three further cases.
        BL/BLB at 1.2 V and 0 V in both polarities for each state, sums the
        current delivered by every source and reports the worst.
      - benches/leak.sp keeps the periphery at a fixed 1.2 V while the row
-       sets {vdd} to 0.6 V. The leakage study below gives 78.5 pA against
-       45.7 pA with shared terminals. The bench, which measures later, gives
-       87.4 pA on the schematic and 86.3 pA on the extracted cell, 12 times
+       sets {vdd} to 0.6 V. The leakage study below gives 87.3 pA against
+       54.5 pA with shared terminals. The bench, measuring as late, gives
+       87.4 pA on the schematic and 86.3 pA on the extracted cell, 11 times
        under the 1 nA row. ``test_schematic_against_study`` requires the
        bench's figure to lie between the study's and 8 % above it.
 
@@ -492,11 +492,12 @@ Hold leakage at the tile's bias
 benches/studies/leak_tile_bias.sp runs at tt_27. It writes each state, or
 for the read-0 state writes it and reads it, at 1.2 V. VDDA then falls to
 0.6 V, and the terminals move to one of three biases. Each figure is the sum
-of the currents delivered by all sources, averaged over 9 to 10 us.
+of the currents delivered by all sources, averaged over 49.5 to 50.5 us, as
+late as the leak bench measures.
 
 .. code-block:: sh
 
-   benches/studies/run_deck.sh benches/studies/leak_tile_bias.sp /tmp/blemra-studies/leak
+   benches/studies/run_deck.sh benches/studies/leak_tile_bias.sp /tmp/blemra-studies11/leak
 
 .. list-table::
    :header-rows: 1
@@ -506,29 +507,30 @@ of the currents delivered by all sources, averaged over 9 to 10 us.
      - BL 1.2 V, BLB 0 V, RBL 1.2 V
      - BL 0 V, BLB 1.2 V, RBL 1.2 V
    * - Q = 0
-     - 45.6 pA
-     - 78.4 pA
-     - 36.1 pA
+     - 54.3 pA
+     - 87.0 pA
+     - 44.7 pA
    * - Q = 1
-     - 33.7 pA
-     - 18.6 pA
-     - 60.9 pA
+     - 36.6 pA
+     - 21.6 pA
+     - 63.9 pA
    * - after a read 0
-     - 45.7 pA
-     - 78.5 pA
-     - 36.2 pA
+     - 54.5 pA
+     - 87.3 pA
+     - 45.1 pA
 
-The worst figure is 78.5 pA at the tile's bias against 45.7 pA with shared
-terminals (172%). RBL adds 5.6 pA through M11 (14.0 pA against 8.4 pA).
+The worst figure is 87.3 pA at the tile's bias against 54.5 pA with shared
+terminals (160%). RBL adds 5.6 pA through M11 (14.0 pA against 8.4 pA).
 The bitline at 1.2 V adds 11.3 pA through M5, and VDDA adds 16.0 pA that
 flows through M3 and M6 into the bitline at 0 V. Both bitline paths pass
 the access pair while it is off, and it is 1.03 um wide against 0.30 um at
 the first sizes. The case is right about the bias, and the row still holds
 by a wide margin. The falling VDDA couples G8 below ground, and G8 recovers
-slowly, so the Q = 0 and read-0 figures are still rising at 10 us.
+slowly. On this cell the Q = 0 and read-0 figures rose by 11 % from 10 to
+50 us (78.5 pA at 10 us), so the study now runs as long as the bench waits.
 
-After a read 0, G9 is still at 528 mV at 10 us and N is at ground. N is also
+After a read 0, G9 is still at 524 mV at 50 us and N is at ground. N is also
 at ground in the plain Q = 0 state, because G9 rests at 209 mV and M8 is
-off. The read-0 state therefore leads the Q = 0 state by only 0.14 pA at the
-tile's bias (0.05 pA with shared terminals). A test that the read-0 state is
+off. The read-0 state therefore leads the Q = 0 state by only 0.35 pA at the
+tile's bias (0.24 pA with shared terminals). A test that the read-0 state is
 the largest needs a tolerance for this.

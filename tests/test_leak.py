@@ -248,9 +248,9 @@ def test_read0_state_is_worst(schematic):
 
 
 def test_schematic_against_study(schematic):
-    # The study gives 78.5 pA from 9 to 10 us, and the bench measures from 50 us. Over that time G8
-    # recovers, and the settle study saw the worst case rise by 5.9%, so the figure must lie above the
-    # study's and within 8% of it. The worst case must be the study's, read 0 with BL high.
+    # The study gives 87.35 pA from 49.5 to 50.5 us and the bench measures from 50 to 50.5 us, with a coarser
+    # step, so the figure must lie above the study's and within 8% of it. The worst case must be the study's,
+    # read 0 with BL high.
     figures = schematic
-    assert 0.0785 <= figures["hold_leak_na"] <= 0.0785 * 1.08
+    assert 0.08735 <= figures["hold_leak_na"] <= 0.08735 * 1.08
     assert figures["hold_leak_na"] == figures["leak_read0_bl_high_na"]

@@ -45,22 +45,22 @@ foreach s 1 2 3
     alterparam blb_sleep = $blb_levels[$b]
     alterparam rbl_sleep = $rbl_levels[$b]
     reset
-    tran 0.1n 10u 0 0.1n
+    tran 0.1n 50.5u 0 0.1n
 
     * Single time points carry tens of pA of numerical charge movement, so
     * every figure is an average over the last microsecond. The falling VDDA
-    * couples G8 below ground and it recovers slowly, so the Q = 0 figures are
-    * still rising a little at 10 us.
-    meas tran i_vdda avg i(vvdda) from=9u to=10u
-    meas tran i_bl avg i(vbl) from=9u to=10u
-    meas tran i_blb avg i(vblb) from=9u to=10u
-    meas tran i_rbl avg i(vrbl) from=9u to=10u
-    meas tran i_wl avg i(vwl) from=9u to=10u
-    meas tran i_rwl avg i(vrwl) from=9u to=10u
-    meas tran i_vss avg i(vvss) from=9u to=10u
-    meas tran v_q find v(xdut.q) at=10u
-    meas tran v_g9 find v(xdut.g9) at=10u
-    meas tran v_n find v(xdut.n) at=10u
+    * couples G8 below ground and it recovers slowly, so the run lasts as long
+    * as the leak bench's wait.
+    meas tran i_vdda avg i(vvdda) from=49.5u to=50.5u
+    meas tran i_bl avg i(vbl) from=49.5u to=50.5u
+    meas tran i_blb avg i(vblb) from=49.5u to=50.5u
+    meas tran i_rbl avg i(vrbl) from=49.5u to=50.5u
+    meas tran i_wl avg i(vwl) from=49.5u to=50.5u
+    meas tran i_rwl avg i(vrwl) from=49.5u to=50.5u
+    meas tran i_vss avg i(vvss) from=49.5u to=50.5u
+    meas tran v_q find v(xdut.q) at=50.5u
+    meas tran v_g9 find v(xdut.g9) at=50.5u
+    meas tran v_n find v(xdut.n) at=50.5u
 
     * DELIVERED CURRENTS
     let vdda_na = -i_vdda * 1e9
