@@ -50,8 +50,8 @@ These are the findings DR1 to DR10 of the design review.
        lvs and read_snm_ratio (51.3 % at fs_125) catch the short, and read
        SNM stays at 203.1 mV at fs_125, so the read_snm entry is the listed
        miss ``sram11t:faults:q_short_n_read_snm``. On the sized cell the
-       same run gives 279.3 mV at fs_125 for read SNM (still the listed miss)
-       and 66.4 % at ss_125 for the ratio (caught). ``blemra size``
+       same run gives 276.3 mV at fs_125 for read SNM (still the listed miss)
+       and 66.3 % at ss_125 for the ratio (caught). ``blemra size``
        simulates the short on the winning sizes and records both figures in
        the sizes file under faults.
    * - DR2
@@ -88,18 +88,23 @@ These are the findings DR1 to DR10 of the design review.
        extracted value. Sizing and the read bench use the read-after-rewrite
        history. The keeper is long and narrow. The read bench prints
        dout_errors for the locked row read_correct.
-     - ``blemra size`` holds rbl_swing and read_correct on benches/column.sp,
-       which reads 0 after a read 1 and a rewrite on an 8-row column with a
-       long, narrow keeper (0.15/2 um) and RBL wire of 172 aF/um, taken from
-       the extracted core8x8 (tests/test_size.py holds every extracted RBL
-       within 10 % of it). DOUT is sampled at 85 % of the 5 ns read window.
-       On the sized cell the column gives 784.8 ps at ss_m40 against the
-       guarded 850 ps, with no DOUT error at any corner. The read bench on
-       the tile (``sram11t:spec:rbl_swing``, ``sram11t:spec:read_correct``)
-       and the column's agreement with the extracted tile within 10 % at
-       ss_m40 (``blemra:sizing``) are not built yet. At the first sizes the
-       column study below gives 1389 ps to 100 mV of swing at ss_m40 with
-       17 fF, and the sizing column 1418 ps on that load.
+     - benches/read.sp reads rows 0 and 7 of every column of the extracted
+       arr8x8 at all 15 corners, each column once with a read 0 after a
+       read 1 and a rewrite and once with the mirror history, in a 5 ns
+       RWL window. Its post script refuses a run whose tested cells did not
+       hold their last word when written or read. That check found the
+       bench's first form wrong at ss_m40, where the operating point with
+       every WL high settled the cells of a column on the other data
+       against colper's driver. In ``signoff run signoff/sram11t.toml`` on
+       the committed sizes every read gives the written bit, and the worst
+       swing is 630.6 ps at ss_m40 against the 1000 ps row. ``blemra size``
+       holds rbl_swing and read_correct on benches/column.sp, whose RBL
+       carries the tile's extracted load (a term per um of core, one per
+       cell for M11's landing and 3.08 fF for colper) and whose cells carry
+       the read path's extracted wiring. The column reads 688.9 ps at
+       ss_m40, 9.2 % slower than the tile, and tests/test_read_tile.py holds
+       the two within 10 %. Without the cells' wiring the column had read
+       869 ps against 999 ps on the tile of the sizes before (doc/sizing.md).
    * - DR4
      - medium
      - A single skewed inverter on RBL outputs not Q, so every pattern bit
@@ -113,9 +118,10 @@ These are the findings DR1 to DR10 of the design review.
        RBL held low and high: DOUT follows RBL (a stored 0 gives DOUT low),
        SENSE is its inverse, and DOUT falls once RBL drops below 656 mV.
        The sizing column (benches/column.sp) has the same periphery, and a
-       test holds its sizes equal to colper's. The read and pattern benches
-       on the tile, which judge DOUT against the stored data, are not built
-       yet (``sram11t:spec:read_correct``, ``sram11t:spec:pattern_errors``).
+       test holds its sizes equal to colper's. The tile's read bench judges
+       DOUT against the written bit in 32 reads at every corner, and none
+       differs in ``signoff run signoff/sram11t.toml``. The pattern bench is
+       not built yet (``sram11t:spec:pattern_errors``).
    * - DR5
      - medium
      - A write bench that only pulls Q down misses a weak write on the other
@@ -195,8 +201,9 @@ These are the findings DR1 to DR10 of the design review.
        read-0 state leads the Q = 0 state by 0.26 pA (30.122 against
        29.861 pA), and G9 is at 510 mV. On the extracted cell in ``signoff
        run`` the row reads 0.029482 nA, from the read-0 state with BL high.
-       On the sized cell the schematic's read-0 state leads by 0.03 pA
-       (28.854 against 28.820 pA), and ``signoff run`` gives 0.028298 nA.
+       On the cell of the committed sizes the leakage study gives the
+       read-0 state a lead of 0.35 pA (87.35 against 87.00 pA), and
+       ``signoff run`` gives 0.086301 nA.
    * - DR10
      - medium
      - In the design review's runs, the pull-up fault was caught by only 0.4
@@ -208,11 +215,11 @@ These are the findings DR1 to DR10 of the design review.
        M1_M3 to 0.60 um in the sizes file) in ``signoff run
        signoff/sram11t.toml``. On the extracted cell it brings write margin
        to 193 mV at sf_m40 and 199 mV at sf_125, so spec:write_margin
-       catches it, still by only 7 mV. On the sized cell (M1_M3 0.22 um,
-       so the patch sets 0.88 um) write margin stays at 248 mV at sf_m40,
-       and the fault is no longer caught. It stays in as the listed miss
+       catches it, still by only 7 mV. On the committed sizes (M1_M3 0.33
+       um, so the patch sets 1.32 um) write margin stays at 383 mV at
+       sf_m40, and the fault is not caught. It stays in as the listed miss
        ``sram11t:faults:pullup_wide``. ``blemra size`` records the figure in
-       the sizes file under faults (248 mV at sf_m40 on the schematic too).
+       the sizes file under faults (383 mV at sf_m40 on the schematic too).
 
 Second review of the plan
 -------------------------
@@ -293,8 +300,8 @@ Review of the first landing
 ---------------------------
 
 The review of the first landing ran it on a clean clone and probed the
-landed schematic at the first sizes. R1, R2 and R5 are repaired here. R3 and
-R4 belong to the read bench of the tile and are still open.
+landed schematic at the first sizes. R1, R2 and R5 were repaired first, and
+R3 and R4 with the read bench of the tile.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +369,14 @@ R4 belong to the read bench of the tile and are still open.
      - low
      - The mirror history (read 0, write 1, read 1) starts a read 1 with G9
        high, so RBL dips until M10 discharges G9.
-     - not built yet
-     - The read bench's rbl_dip_mv waits in ``sram11t:spec:read_correct``.
+     - The read bench prints rbl_dip_mv, the largest dip in the 16 mirror
+       reads of the tile, and counts a read 1 that senses 0 in
+       dout_errors.
+     - benches/read.sp on the extracted tile. On the committed sizes the dip
+       runs from 37.8 mV at ss_m40 to 193.8 mV at fs_125, far above the
+       first sizes' figures, most likely because M9 is now 1.25 um wide,
+       and no read 1 senses 0 at any corner. The worst dip leaves RBL some 350 mV above
+       the sense inverter's trip point.
    * - R5
      - high
      - Three of fourteen random width sets failed M1.b at x = 3.224 um in

@@ -26,8 +26,8 @@ TILE = "extracted"
 
 # The schematic agrees with the sum of its pieces within 0.5 % at tt_27. The extracted tile may differ from its
 # extracted pieces where neighbours share diffusion, and the VRET share is the cells' draw less the header's, which
-# magnifies an error in either, so 15 % is allowed. A factor of 2, the two shares swapped (2.31 against 0.69 nA)
-# or a VRET share of the wrong sign lies far outside it.
+# magnifies an error in either, so 15 % is allowed. A factor of 2, the two shares swapped (3.15 against 2.15 nA on
+# the present sizes) or a VRET share of the wrong sign lies far outside it.
 AGREEMENT = 0.15
 
 STAND_IN = {"gap": 0, "r_load": "600meg", "r_vdd": "1.2g", "r_header": "1e15",

@@ -31,11 +31,11 @@ VDDA, BL, BLB and RBL are inner nets. The top cell labels only the ports above; 
 
 ### Size
 
-At the committed sizes the tile is 45.54 um wide and 58.10 um high, 2645.6 um2 (arr8x8.area_um2), or 41.3 um2 per bit. The core takes 1558.3 um2 of it (24.3 um2 per bit). The periphery row adds 9.1 um of height and the VDDA bus and switch 10.4 um. The area to the left of the switch, about 20 um by 9 um, is empty.
+At the committed sizes the tile is 44.58 um wide and 69.34 um high, 3091.0 um2 (arr8x8.area_um2), or 48.3 um2 per bit. The core takes 1985.7 um2 of it (31.0 um2 per bit). The periphery row adds 9.1 um of height and the VDDA bus and switch 10.4 um. The area to the left of the switch, about 22 um by 9 um, is empty.
 
 ### Sign-off
 
-signoff finds no DRC violation in arr8x8 without its density rules (the tile's fill is still to come, `blemra:density` in signoff/pending), matches all 811 devices and 37 ports with their sizes, and extracts 575 fF of wiring, 128 fF more than core8x8.
+signoff finds no DRC violation in arr8x8 without its density rules (the tile's fill is still to come, `blemra:density` in signoff/pending), matches all 812 devices and 37 ports with their sizes, and extracts 643.3 fF of wiring, 129.8 fF more than core8x8.
 
 ### The supply switch in the tile
 
@@ -45,20 +45,64 @@ The header's eight 1 um fingers are sized for a full-row write and for the wake.
 
 benches/sleep.sp finds the DC point of the extracted tile with SLEEP high, VRET at 0.6 V, every wordline low, PRE_N high, DIN at 0xAA and a checkerboard stored in the latches (case S2 of the design review). It prints VDDA's distance from VRET, what VDD and VRET deliver, the latches that lost their data and the columns whose DOUT is not high. Three rows of our own in signoff/sram11t.toml hold them at every corner: sleep_offset (at most 20 mV), sleep_data and sleep_rbl (none). The sleep current is a stretch row at tt_27.
 
-In `signoff run signoff/sram11t.toml` every latch and every RBL held at all 15 corners, and the offset stayed under 1 mV:
+In `signoff run signoff/sram11t.toml` on the committed sizes every latch and every RBL held at all 15 corners, and the offset stayed under 1.6 mV:
 
 | corner | VDDA from VRET (mV) | from VDD (nA) | from VRET (nA) | together (nA) |
 |---|---|---|---|---|
-| tt_27 | 0.003 | 2.239 | 0.679 | 2.918 |
-| ss_m40 | 0.0001 | 0.113 | 0.012 | 0.124 |
-| ss_125 | 0.024 | 15.43 | 4.33 | 19.76 |
-| ff_125 | 0.735 | 564.0 | 302.4 | 866.3 |
-| sf_125 | 0.115 | 174.9 | 39.3 | 214.2 |
-| fs_125 | 0.419 | 113.9 | 95.8 | 209.7 |
+| tt_27 | 0.010 | 3.147 | 2.147 | 5.294 |
+| ss_m40 | 0.0006 | 0.119 | 0.048 | 0.167 |
+| ss_125 | 0.085 | 22.01 | 15.37 | 37.38 |
+| ff_125 | 1.595 | 771.2 | 655.8 | 1427.0 |
+| sf_125 | 0.298 | 194.3 | 101.8 | 296.1 |
+| fs_125 | 1.063 | 218.4 | 242.7 | 461.1 |
 
-VRET sources current at every corner, so the header's off current never exceeds what the cells draw. Most of the sleep current comes from VDD, because the periphery and the switch's gates stay on VDD.
+VRET sources current at every corner, so the header's off current never exceeds what the cells draw. The cell of the present sizes leaks about twice as much as that of the study before this specification (2.918 nA at tt_27 and 866.3 nA at ff_125 then), because its read path and access pair are wider.
 
-tests/test_sleep.py checks the tt_27 figures against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers (0.026 nA each). The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The sums give 2.239 nA from VDD, 0.676 nA from VRET and 2.915 nA together, within 0.5 % of the tile, and the test allows 15 %.
+At ss_m40 Newton needs more than 500 iterations on this tile. With 500, ngspice fell back to gmin stepping, which ended on the metastable point of every latch (Q and QB at 305 mV, 5.8 nA from VRET) and sleep_data failed with all 64 latches. The bench now allows 5000 iterations, and Newton reaches the stored state directly.
+
+tests/test_sleep.py checks the tt_27 figures against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers. The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The test allows 15 % on each supply and on the total.
+
+### The read
+
+benches/read.sp reads the extracted tile at every corner. The latches start on 0x55 in every row, and the operating point is taken with every RWL high, so every row is left as a finished read leaves it. Rows 0 and 7, the rows nearest to and farthest from colper, are then each rewritten with 0xAA, read, rewritten with 0x55 and read again. In every column one of the two reads is a read 0 after a read 1 and a rewrite, the slowest read 0 (DR3), and the other a read 1 with G9 still high from a read 0, the largest RBL dip (R4). Neighbouring columns read opposite data, so each RBL's neighbours move the other way.
+
+| timing | value |
+|---|---|
+| read window (RWL width) | 5 ns, the read time |
+| PRE_N released before RWL rises, and applied again after it falls | 0.1 ns |
+| WL pulse, and from WL falling to the next RWL rising | 1 ns, 1 ns |
+| load on each DOUT | 5 fF |
+
+benches/read_post.py judges the 32 reads from the waveforms:
+
+- rbl_100mv_ps, the worst time from RWL at half supply to RBL 100 mV below its level at that moment, or below VDD where the precharge's release has lifted it higher;
+- dout_errors, the reads whose DOUT is not the written bit when RWL falls, or was already low when it rose;
+- rbl_dip_mv, the largest dip of RBL during a read 1;
+- energy_fj, the charge drawn from VDD over one read's cycle (from the precharge's release to 1 ns after it is applied again) times VDD over eight bits, the largest of the 32 reads' words. Every word read holds four 0s and four 1s.
+
+The post script takes the written word from DIN during each row's last WL pulse, and it refuses a run in which a tested cell does not hold that word when it is written again or read, because such a cell was never taken through the history that the bench claims. That check found the first form of the bench wrong at ss_m40. It took the operating point with every WL high, and the cells of a column settled on the other data against colper's driver, so four columns read 0 after a read 0 instead. The latches now start on their word from a .nodeset with every WL low.
+
+A finer step is held for 0.4 ns after each tested RWL rise. In a step study on the extracted tile at tt_27, on the sizes before the present study, the figures moved by under 0.1 % against 5 ps steps around both edges of every read, and the 0.1 ns step alone made the dip 3 % shallower and the swing 1 % faster.
+
+In `signoff run signoff/sram11t.toml` on the committed sizes every one of the 32 reads gave the written bit at every corner (read_correct). The worst swing is 630.6 ps at ss_m40, against the 1000 ps of rbl_swing:
+
+| corner | RBL 100 mV (ps) | worst read | RBL dip (mV) | energy (fJ per bit) |
+|---|---|---|---|---|
+| tt_27 | 210.3 | row 7, column 7 | 86.9 | 30.73 |
+| tt_m40 | 294.7 | row 7, column 7 | 64.2 | 30.60 |
+| ss_m40 | 630.6 | row 0, column 7 | 37.8 | 30.47 |
+| ss_27 | 391.0 | row 7, column 7 | 59.3 | 30.21 |
+| sf_m40 | 415.7 | row 0, column 7 | 50.4 | 30.91 |
+| ff_125 | 102.6 | row 7, column 7 | 155.9 | 34.70 |
+| fs_125 | 127.8 | row 0, column 0 | 193.8 | 32.84 |
+
+The other eight corners lie inside these. Rows 0 and 7 differ by under 1 %, because the extraction holds no wire resistance. The columns that read 0 after the operating point's read 1 and those that read 0 after a transient read 1 differ by some 4 % at ss_m40, since the operating point leaves G9 at a different level.
+
+The dip of a read 1 grew with the read path. Over the 15 corners it runs from 37.8 to 193.8 mV, against 46 to 187 mV in the sizing column and under 20 mV on the first sizes (R4). The likely cause is M9, now 1.25 um wide, which pulls RBL harder until M10 discharges G9. The worst, at fs_125, still leaves RBL some 350 mV above the sense inverter's trip point (656 mV at tt_27, tests/test_colper_levels.py).
+
+The energy of a word is about 30 fJ per bit at every corner but the hot fast ones (30.73 fJ at tt_27). A figure from the parts of the cycle: each RBL that reads 0 is pulled down fully within the 5 ns window and recharged through the precharge, about 14 fF (10.5 fF of wire and the junctions and gates on it) at 1.2 V, so four columns draw 67 fC. SENSE and DOUT of those columns switch twice with about 7 fF, another 40 fC. At 1.2 V over eight bits that is 16 fJ per bit. The other 15 fJ are not broken down here. The likeliest part is the crowbar current of the sense inverter while its input falls slowly through the trip point.
+
+The sizing column reads 688.9 ps at ss_m40 on the committed sizes (the sizes file), 9.2 % slower than the tile, and tests/test_read_tile.py holds the two within 10 %.
 
 ## core8x8
 
@@ -100,11 +144,11 @@ The labels NAME[i] are placed in the top cell, on row i's wordline in column 0 a
 
 ### Size
 
-At the sized widths the cell pitch is 4.51 um by 4.39 um. The rows and strap columns take 40.28 um by 35.12 um (1414.6 um2, 22.1 um2 per bit). With the guard ring and its implant the core is 42.14 um by 36.98 um, 1558.3 um2 or 24.3 um2 per bit; signoff reports it as core8x8.area_um2 in `signoff run signoff/sram11t.toml`. At the hand-set first sizes (pitch height 4.265 um) the core was 42.14 um by 35.98 um, 1516.2 um2. The strap columns add 10.4% to the width, and the ring adds 0.93 um on each side.
+At the sized widths the cell pitch is 4.39 um by 5.795 um. The rows and strap columns take 39.32 um by 46.36 um (1822.9 um2, 28.5 um2 per bit). With the guard ring and its implant the core is 41.18 um by 48.22 um, 1985.7 um2 or 31.0 um2 per bit; signoff reports it as core8x8.area_um2 in `signoff run signoff/sram11t.toml`. At the hand-set first sizes (pitch 4.51 um by 4.265 um) the core was 42.14 um by 35.98 um, 1516.2 um2. The strap columns add 12.0% to the width, and the ring adds 0.93 um on each side.
 
 ### Sign-off
 
-`signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 446.8 fF of wiring capacitance, 37.8 fF more than 64 times the lone cell's 6.391 fF, for the straps, the ring and the rails and wordlines in the strap columns.
+`signoff run signoff/sram11t.toml` runs the kit's DRC deck on core8x8 without its density rules (density is judged on the finished tile, which `blemra:density` in signoff/pending records), matches it to build/spice/core8x8.spice in LVS with pins and device sizes, and extracts it. The extraction gives 513.5 fF of wiring capacitance, 54.6 fF more than 64 times the lone cell's 7.170 fF, for the straps, the ring and the rails and wordlines in the strap columns.
 
 The strap column and ring do not depend on the widths, so the core follows the cell's pitch. benches/studies/layout_sizes.sh draws core8x8 at the fourteen width sets of the layout study (from 0.15 to 2.0 um) and runs drc and lvs on each. All fourteen passed, with cores from 1519.6 to 2746.7 um2. The study is not part of CI.
 
@@ -148,14 +192,14 @@ colper holds one column's write driver, RBL precharge and sense (schematic/colpe
 
 ### Floorplan
 
-The cell is exactly one bitcell pitch wide (4.51 um at the sized widths) and 9.125 um high. From the bottom it contains:
+The cell is exactly one bitcell pitch wide (4.39 um at the sized widths) and 9.125 um high. From the bottom it contains:
 
 - the VSS rail on a P+ substrate tie;
 - one row with the four nmos, the write pair sharing its source;
 - the lower side of an N+ tap ring, with the inverters' gate contacts on two levels on each side of it;
 - inside the ring, the pmos of the three inverters, the VDD strap, the keeper, the PRE_N line and the precharge device.
 
-The nmos and pmos of each inverter stand at the same x. Their drains share a vertical Metal3 line, and their gates are joined on Metal3 (DIN, RBL) or on short Metal2 spurs beside the rows (BLB, SENSE), so only Metal3 crosses the ring. The ring's vertical sides are centred on x = 0 and x = W, so neighbouring colpers share them, and the n-well reaches NW.e past them. The bounding box is therefore 5.29 um wide, 48.3 um2 at the sized widths.
+The nmos and pmos of each inverter stand at the same x. Their drains share a vertical Metal3 line, and their gates are joined on Metal3 (DIN, RBL) or on short Metal2 spurs beside the rows (BLB, SENSE), so only Metal3 crosses the ring. The ring's vertical sides are centred on x = 0 and x = W, so neighbouring colpers share them, and the n-well reaches NW.e past them. The bounding box is therefore 5.17 um wide, 47.2 um2 at the sized widths.
 
 ### Ports
 

@@ -39,10 +39,10 @@ The widths come from the sizing study (doc/sizing.md) and are committed in tests
 
 | device | M1, M3 | M2, M4 | M5, M6 | M7 | M10 | M8 | M9 | M11 |
 |---|---|---|---|---|---|---|---|---|
-| sized width (um) | 0.22 | 0.23 | 0.42 | 0.21 | 0.38 | 0.20 | 0.55 | 0.25 |
+| sized width (um) | 0.33 | 0.34 | 1.03 | 0.62 | 0.40 | 1.01 | 1.25 | 0.61 |
 | first sizes (um) | 0.15 | 0.40 | 0.30 | 0.15 | 0.15 | 0.30 | 0.50 | 0.50 |
 
-Every length is 0.13 um. The pitch is 4.51 um by 4.39 um, or 19.8 um2 (4.51 um by 4.265 um, 19.2 um2, at the hand-set first sizes, which tests/cases/sizes_first.json keeps). The bounding box, which signoff reports as cell11t.area_um2, also holds the half of each rail and tap that lies outside the pitch, the n-well around the tie, and the pSD around the substrate tie: 22.7 um2 in `signoff run signoff/sram11t.toml` (22.1 um2 at the first sizes). That misses the 20 um2 stretch row, which is listed in signoff/pending.
+Every length is 0.13 um. The pitch is 4.39 um by 5.795 um, or 25.4 um2 (4.51 um by 4.265 um, 19.2 um2, at the hand-set first sizes, which tests/cases/sizes_first.json keeps). The bounding box, which signoff reports as cell11t.area_um2, also holds the half of each rail and tap that lies outside the pitch, the n-well around the tie, and the pSD around the substrate tie: 28.3 um2 in `signoff run signoff/sram11t.toml` (22.1 um2 at the first sizes). That misses the 20 um2 stretch row, which is listed in signoff/pending.
 
 The generator places every row and routing level from the eight widths, so a new sizes file moves the rows rather than breaking the layout. The sizes loader refuses a width outside the sizing range of 0.15 to 2.0 um, and the generator must draw a clean cell for every set inside it.
 
@@ -65,22 +65,22 @@ From `signoff run signoff/sram11t.toml` on the extracted layout of the sized cel
 
 | figure | sized cell | corner | first sizes | corner |
 |---|---|---|---|---|
-| read SNM, smallest of 15 corners | 428.4 mV | ff_125 | 419.0 mV | ff_125 |
-| read SNM, largest of 15 corners | 530.6 mV | ss_m40 | 525.4 mV | ss_m40 |
+| read SNM, smallest of 15 corners | 429.3 mV | ff_125 | 419.0 mV | ff_125 |
+| read SNM, largest of 15 corners | 526.0 mV | ss_m40 | 525.4 mV | ss_m40 |
 | read SNM over hold SNM | 100 % | every corner | 100 % | every corner |
-| read SNM, mean minus 3 sigma of 40 mismatch samples | 454.9 mV | tt_27 | 452.3 mV | tt_27 |
-| write margin, smallest of 15 corners (both sides alike) | 416 mV | sf_m40 | 327 mV | sf_m40 |
-| write margin, largest of 15 corners | 590 mV | | 498 mV | fs_125 |
-| data retention voltage, worst of 15 corners | 165 mV | fs_125 | 180 mV | fs_125 |
-| data retention voltage, best of 15 corners | 80 mV | | 70 mV | ff_m40 |
-| hold leakage at VDDA = 0.6 V, worst state | 28.3 pA | tt_27 | 29.5 pA | tt_27 |
+| read SNM, mean minus 3 sigma of 40 mismatch samples | 496.4 mV | tt_27 | 452.3 mV | tt_27 |
+| write margin, smallest of 15 corners (both sides alike) | 510 mV | sf_m40 | 327 mV | sf_m40 |
+| write margin, largest of 15 corners | 720 mV | | 498 mV | fs_125 |
+| data retention voltage, worst of 15 corners | 180 mV | fs_125 | 180 mV | fs_125 |
+| data retention voltage, best of 15 corners | 90 mV | | 70 mV | ff_m40 |
+| hold leakage at VDDA = 0.6 V, worst state | 86.3 pA | tt_27 | 29.5 pA | tt_27 |
 | cells that lose their data in the disturb sequence | 0 | every corner | 0 | every corner |
 
-signoff prints the corner of the worst figure only, so the corner of a largest or best figure is left blank on the sized cell. The column's read figures, which no signoff bench measures yet, are in the sizes file: 784.8 ps to 100 mV of RBL swing at ss_m40 and no DOUT error at any corner.
+signoff prints the corner of the worst figure only, so the corner of a largest or best figure is left blank on the sized cell. The tile's read figures are in doc/arr8x8.md (The read). The sizing column's are in the sizes file: 688.9 ps to 100 mV of RBL swing at ss_m40 and no DOUT error at any corner.
 
-Read SNM equals hold SNM within a fraction of a mV, because the read port only adds the gates of M8 and M9 to Q and QB. With Q shorted to N (tests/faults/q_short_n.patch), M11 pulls Q toward RBL during a read. On the sized cell the ratio falls to 66.4 % at ss_125, while read SNM itself stays at 279.3 mV at fs_125 (51.3 % and 203.1 mV at the first sizes).
+Read SNM equals hold SNM within a fraction of a mV, because the read port only adds the gates of M8 and M9 to Q and QB. With Q shorted to N (tests/faults/q_short_n.patch), M11 pulls Q toward RBL during a read. On the cell of the committed sizes the ratio falls to 66.3 % at ss_125, while read SNM itself stays at 276.3 mV at fs_125 (51.3 % and 203.1 mV at the first sizes).
 
-With the pull-up pair four times wider (tests/faults/pullup_wide.patch sets M1 and M3 to 0.88 um), the sized cell still writes with 248 mV of margin at sf_m40, so the write_margin row no longer catches the fault. At the first sizes (0.60 um) it fell to 193 mV at sf_m40. The weaker pull-downs and wider access pair of the sized latch make it easier to write. On the extracted first sizes at tt_27 and 0.6 V, the state left by a read 0 leaked 29.5 pA against 29.1 pA for the plain Q = 0 state, with G9 still at 445 mV after 50 us.
+With the pull-up pair four times wider (tests/faults/pullup_wide.patch sets M1 and M3 to 1.32 um), the cell of the committed sizes still writes with 383 mV of margin at sf_m40, so the write_margin row does not catch the fault. At the first sizes (0.60 um) it fell to 193 mV at sf_m40. The much wider access pair of the present latch (1.03 um) makes it easier to write. On the extracted first sizes at tt_27 and 0.6 V, the state left by a read 0 leaked 29.5 pA against 29.1 pA for the plain Q = 0 state, with G9 still at 445 mV after 50 us.
 
 ### Column deck
 

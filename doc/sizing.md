@@ -57,54 +57,65 @@ tests/test_resimulation.py shares no code with blemra/size. It writes the netlis
 
 ## Result
 
-The full study (`make size`, 60 complete trials, 40 of them feasible) chose trial 55. Its sizes and worst figures, beside those of the hand-set first sizes (the study's first trial), all from the study on the schematic:
+The committed sizes come from the third full study of this specification (`make size`, 60 complete trials, 42 of them feasible), which chose trial 40. Its sizes and worst figures, beside those of the hand-set first sizes (the study's first trial), all from the study on the schematic:
 
 | width (um) | M1_M3 | M2_M4 | M5_M6 | M7 | M10 | M8 | M9 | M11 |
 |---|---|---|---|---|---|---|---|---|
-| sized | 0.22 | 0.23 | 0.42 | 0.21 | 0.38 | 0.20 | 0.55 | 0.25 |
+| sized | 0.33 | 0.34 | 1.03 | 0.62 | 0.40 | 1.01 | 1.25 | 0.61 |
 | first sizes | 0.15 | 0.40 | 0.30 | 0.15 | 0.15 | 0.30 | 0.50 | 0.50 |
 
 | row | guarded bound | sized | corner | first sizes | corner |
 |---|---|---|---|---|---|
-| pitch area | objective | 19.799 um2 | | 19.235 um2 | |
-| read_snm | 230 mV | 428.4 mV | ff_125 | 419.0 mV | ff_125 |
+| pitch area | objective | 25.440 um2 | | 19.235 um2 | |
+| read_snm | 230 mV | 429.3 mV | ff_125 | 419.0 mV | ff_125 |
 | read_snm_ratio | 91.5 % | 100 % | every corner | 100 % | every corner |
 | read_disturb | 0 flips | 0 | every corner | 0 | every corner |
-| write_margin | 230 mV | 416 mV | sf_m40 | 327 mV | sf_m40 |
-| read_snm_mc | 138 mV | 456.5 mV | tt_27 | 453.7 mV | tt_27 |
-| drv | 425 mV | 165 mV | fs_125 | 180 mV | fs_125 |
-| hold_leakage | 0.85 nA | 0.0289 nA | tt_27 | 0.0301 nA | tt_27 |
-| rbl_swing (column) | 850 ps | 784.8 ps | ss_m40 | 1067.4 ps | ss_m40 |
+| write_margin | 230 mV | 510 mV | sf_m40 | 327 mV | sf_m40 |
+| read_snm_mc | 138 mV | 459.6 mV | tt_27 | 453.7 mV | tt_27 |
+| drv | 425 mV | 180 mV | fs_125 | 180 mV | fs_125 |
+| hold_leakage | 0.85 nA | 0.0874 nA | tt_27 | 0.0301 nA | tt_27 |
+| rbl_swing (column) | 850 ps | 688.9 ps | ss_m40 | 1315.1 ps | ss_m40 |
 | read_correct (column, at 85 % of the window) | 0 | 0 | every corner | 1 | ss_m40 |
+| read_correct_hs (column, M9 and M10 shifted) | 0 | 0 | ss_m40, sf_m40 | 1 | ss_m40 |
 
-The first sizes miss both read rows at ss_m40, which is the case the design review expected (DR3). The sized cell pays 0.56 um2 (2.9 %) of pitch for a read path that meets them, mostly through M10 (0.15 to 0.38 um), whose current charges M9's gate after a rewrite. The latch moved as well. Its pull-downs are now narrower than its access pair, which the decoupled read allows, since a read never loads Q or QB with a bitline. That is what raised the write margin from 327 to 416 mV.
+The yield target sets the read path. M9 and M10 widen until a read 0 after a rewrite still senses within 85 % of the window with their thresholds moved by 3.6 sigma of their sum, and a wider M9 and M10 also shrink that sigma. M8 and M11 widen with them. The latch's access pair (1.03 um) against its pull-ups (0.33 um) gives a write margin of 510 mV, and the cell pays 6.2 um2 (32 %) of pitch over the first sizes and 5.6 um2 over the cell of the study before this specification (0.22, 0.23, 0.42, 0.21, 0.38, 0.20, 0.55 and 0.25 um, 19.80 um2). On the present column that cell reads 958 ps at ss_m40, past the guarded 850 ps, and fails read_correct_hs.
 
-On the extracted sized cell, `signoff run signoff/sram11t.toml` gives read SNM 428.4 mV at ff_125, write margin 416 mV at sf_m40, read SNM mean minus 3 sigma 454.9 mV, DRV 165 mV at fs_125, hold leakage 0.028298 nA and no flips, so every cell row is met. The bounding box (cell11t.area_um2) is 22.667 um2 and core8x8 1558.3 um2.
+Over the 60 trials, read_correct_hs was missed 18 times, rbl_swing 4, read_correct and write_margin once each. No trial had a missing figure.
 
-The planted faults on the sized cell, from the sizes file and from the same sign-off run:
+Three attempts led here, each a full study with the same command and seed:
+
+| attempt | column | winning area | what followed |
+|---|---|---|---|
+| 1 | RBL load 172 aF/um and 3.09 fF, no cell wiring | stopped at trial 29 (27.2 um2 best) | the column read 869 ps against 999 ps on the extracted tile at ss_m40, so the cells' wiring went into the column |
+| 2 | as 1, with the first cell's wiring | 23.794 um2 | the extracted core's RBL was 12 % under the column's, so the RBL load was refit with a term for M11, and the wiring taken from that cell |
+| 3 | refit RBL load and the second cell's wiring | 25.440 um2, committed | |
+
+The second attempt's cell (0.58, 0.61, 0.69, 0.52, 0.47, 1.26, 1.25 and 0.50 um) also meets rbl_swing (610 ps) and read_correct_hs at ss_m40 and sf_m40 on the third attempt's column, at 1.6 um2 less. Only those rows were run for it on the final column. TPE did not draw it again in 60 trials, so the study is not converged to that precision.
+
+On the extracted cell of the committed sizes, `signoff run signoff/sram11t.toml` gives read SNM 429.3 mV at ff_125, write margin 510 mV at sf_m40, read SNM mean minus 3 sigma 496.4 mV, DRV 180 mV at fs_125, hold leakage 0.0863 nA and no flips, so every cell row is met. The bounding box (cell11t.area_um2) is 28.32 um2 and core8x8 1985.7 um2. On the tile the read bench gives 630.6 ps at ss_m40 and no wrong DOUT (doc/arr8x8.md), and read_correct_mc no failing sample.
+
+The planted faults on the committed sizes, from the sizes file and from the same sign-off run:
 
 | fault | row | schematic (study) | extracted (sign-off) | caught |
 |---|---|---|---|---|
-| Q shorted to N | read_snm | 279.3 mV at fs_125 | 279.3 mV at fs_125 | no, the listed miss of DR1 |
-| Q shorted to N | read_snm_ratio | 66.5 % at ss_125 | 66.4 % at ss_125 | yes |
-| M1 and M3 at 0.88 um | write_margin | 248 mV at sf_m40 | 248 mV at sf_m40 | no, now a listed miss (DR10) |
+| Q shorted to N | read_snm | 276.3 mV at fs_125 | 276.3 mV at fs_125 | no, the listed miss of DR1 |
+| Q shorted to N | read_snm_ratio | 67.2 % at ss_125 | 66.3 % at ss_125 | yes |
+| M1 and M3 at 1.32 um | write_margin | 383 mV at sf_m40 | 383 mV at sf_m40 | no, the listed miss of DR10 |
 
-The pull-up fault was caught by 7 mV at the first sizes, and the sized latch, easier to write, no longer fails the 200 mV row under it. The design was not weakened to catch the fault, which stays in signoff/pending as ``sram11t:faults:pullup_wide`` with its figure.
-
-Over the 60 trials, rbl_swing was missed 16 times, write_margin 9, read_correct 3 and read_disturb 2. No trial had a missing figure.
+The pull-up fault was caught by 7 mV at the first sizes. The latch of the committed sizes, with a 1.03 um access pair, writes far more easily, and it keeps 383 mV under the fault. The design was not weakened to catch the fault, which stays in signoff/pending as ``sram11t:faults:pullup_wide`` with its figure. The second attempt's latch (0.58 um pull-ups under a 0.69 um access pair) fell to 124 mV at sf_125 under the same fault in its study.
 
 ## Cost
 
-The full study ran on an 8-core machine as `/usr/bin/time -v env PYTHONPATH=. .venv/bin/python -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7 --jobs 8`:
+The committed study ran on an 8-core machine as `/usr/bin/time -v env PYTHONPATH=. .venv/bin/python -m blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7 --jobs 5`:
 
 | figure | value |
 |---|---|
-| wall time | 28 min 2 s |
-| core-seconds (user and system) | 12,378 |
-| ngspice runs | 6960 for the trials (116 each) and 30 for the faults |
-| cores | 8 (736 % of one core on average) |
+| wall time | 39 min 40 s |
+| core-seconds (user and system) | 11,840 |
+| ngspice runs | 7080 for the trials (118 each) and 30 for the faults |
+| runs at a time | 5 |
 
-During its first ten or so trials, other work ran up to three ngspice runs at a time on the same machine, so the wall time is somewhat high.
+Other work ran up to seven ngspice runs at a time on the same machine throughout, so the wall time is high. The study before this specification (116 runs a trial) took 28 min 2 s and 12,378 core-seconds with eight runs at a time.
 
 The throughput against a loop that runs one analysis per process, one after another, was measured on the study's first two trials and the faults (232 and 30 runs), each from an empty study folder, on the same machine with nothing else simulating:
 
