@@ -60,7 +60,12 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | disturb | benches/disturb.sp, benches/disturb_post.py | flips, disturb_margin_mv |
 | column (blemra size only, not in the configuration) | benches/column.sp | rbl_100mv_ps, dout_ps, dout_errors, dout_errors_guard, rbl_dip_mv |
 | read_mc (eight cell11t and a colper, row read_correct_mc) | benches/read_mc.sp | dout_errors (DOUT not low at the end of the 5 ns window of a read 0 after a rewrite, or low as RWL rose), dout_ps |
+| read (arr8x8) | benches/read.sp, benches/read_post.py | rbl_100mv_ps (the slowest read 0, with its row and column), dout_errors (of 32 reads), rbl_dip_mv, energy_fj (per bit, the largest word), reads |
 | sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, VRET negative when it sinks), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
+
+## Second extraction
+
+`make pex2` extracts arr8x8 a second time with klayout-pex (its 2.5D engine, in a Python 3.12 venv of its own, .venv-kpex) and compares the total capacitance of each RBL and of BL[0] with Magic's extraction through `blemra pex MAGIC KPEX`, outside CI. The results and a hand figure for RBL[0] are in doc/extraction.md.
 
 ## Read yield
 
