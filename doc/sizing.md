@@ -30,10 +30,10 @@ The guard band is 15 % of each limit. Two rows need a word:
 
 benches/column.sp stands in for the tile's read bench (benches/read.sp), which runs on the extracted tile and would cost minutes per trial. It holds two 8-row columns with a kit precharge, sense, keeper and output inverter (doc/cell11t.md), with the sizes that colper is drawn with (tests/cases/sizes_periphery.json, held equal by tests/test_column.py). Two loads make it read like the extracted tile:
 
-- RBL carries the wire capacitance of blemra/tech.py: 172 aF/um over the core's height from ring to ring, which lies within 10 % of every RBL in the extracted core8x8, and 3.09 fF that colper and the joint to it add in the tile. At the sized cell this is 9.44 fF, against 8.97 fF on each RBL of the extracted arr8x8 (tests/test_size.py checks both within 10 %).
-- Each cell carries the wiring of its storage and read nodes, taken from the extracted cell (blemra/tech.py, CELL_WIRING_AF, 3.33 fF over Q, QB, G8, G9 and N). M10 charges G9 through this load in the read 0 after a rewrite. Without it the column read 869 ps at ss_m40 on the sizes of the study before the present one, against 999 ps on the extracted tile. With it the column reads 955 ps, 4.4 % under the tile.
+- RBL carries the load of blemra/tech.py: 81 aF/um over the core's height from ring to ring, 315 aF and 192 aF per um of M11 for each cell's M11 landing, and 3.08 fF that colper and the joint to it add in the tile. The three core terms fit the RBLs of three extracted cores exactly (the first sizes and the winners of the two studies before the committed one). At the committed sizes the load is 10.44 fF, against 10.51 to 10.53 fF on the RBLs of the extracted arr8x8, and tests/test_size.py holds the core's part and the whole within 10 % of the extracted core8x8 and arr8x8.
+- Each cell carries the wiring of its storage and read nodes, taken from an extracted cell (blemra/tech.py, CELL_WIRING_AF, 3.94 fF over Q, QB, G8, G9 and N, from the second attempt's cell below). M10 charges G9 through this load in the read 0 after a rewrite. Without it the column read 869 ps at ss_m40 on the sizes of the study before this specification, against 999 ps on the extracted tile.
 
-tests/test_read_tile.py holds the column's RBL time at ss_m40 within 10 % of the read bench's on the extracted tile.
+tests/test_read_tile.py holds the column's RBL time at ss_m40 within 10 % of the read bench's on the extracted tile. On the committed sizes the column reads 688.9 ps and the tile 630.6 ps.
 
 read_correct_hs is our own row for case S1. The read 0 after a rewrite fails on the summed threshold shift of M9 and M10, so the column reads again with every cell's M9 and M10 made slower by gate offsets (blemra/mismatch.py). The offsets sum to 3.60 sigma of that sum, the distance that a failure rate of 1.57e-4 per cell needs (99 % of 8x8 tiles free of a failing cell), and are shared in proportion to each device's variance, which is the most likely failing point when the sum decides. Each sigma is the kit's delvto mismatch, 3.9 mV um over the square root of the device's area. benches/studies/read_yield.md compares this rule with the fuller direction and with sampled mismatch.
 
