@@ -255,7 +255,10 @@ The second review of the plan raised three further cases.
        puts the failure at 4.45 sigma at ss_m40 and 7.83 sigma at sf_m40
        against the 3.60 that 64 cells need. Kit mismatch samples at
        ss_m40 agree with that estimate where failures are frequent (9 of
-       400 against 2.2 % predicted).
+       400 against 2.2 % predicted). ``blemra size`` sizes the read path to
+       the target through its own row read_correct_hs, in which the column
+       reads with M9 and M10 moved by 3.60 sigma of their summed shift
+       (doc/sizing.md).
    * - S2
      - medium
      - If the retention switch is driven with the wrong sense, VDDA is left
