@@ -12,6 +12,7 @@ CELLS_PER_TILE = 64
 
 MISMATCH_LIBRARY = "sg13g2_moslv_mismatch.lib"
 DEVICES = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}  # the kit's subcircuits, by type
 
 
 class MismatchError(ValueError):
@@ -77,34 +78,72 @@ def read_shifts(widths, length_um, coefficient, sigmas):
     return {name: sigmas * value ** 2 / total for name, value in spread.items()}
 
 
+def subckt_span(text, name):
+    """The index of the .subckt line of `name` and of its .ends line, among the text's lines."""
+    lines = text.splitlines()
+    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise MismatchError(f"{len(start)} subcircuits {name}, one expected")
+    for index in range(start[0] + 1, len(lines)):
+        if lines[index].split()[:1] == [".ends"]:
+            return start[0], index
+    raise MismatchError(f"subcircuit {name} has no .ends")
+
+
+def subckt_lines(text, name):
+    """The lines of subcircuit `name`, from its .subckt line to its .ends line."""
+    first, last = subckt_span(text, name)
+    return text.splitlines()[first:last + 1]
+
+
+def offset_copy(text, name, copy, offsets):
+    """A copy of subcircuit `name` called `copy`, with a source in series with the gate of each device in `offsets`.
+
+    An offset in V weakens the device when positive: an nmos gate sits that much below its net and a pmos gate
+    that much above, which is a threshold shift of that size. Returns the copy's text alone.
+    """
+    body, done = [], set()
+    for line in subckt_lines(text, name):
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            line = " ".join([".subckt", copy, *fields[2:]])
+        elif fields[:1] == [".ends"]:
+            missing = sorted(set(offsets) - done)
+            if missing:
+                raise MismatchError(f"{name}: no {' or '.join(missing)} to offset")
+            line = f".ends {copy}"
+        elif fields[:1] and fields[0] in offsets:
+            device = fields[0]
+            if len(fields) < 6 or fields[5] not in KINDS:
+                raise MismatchError(f"{name}: {device} is not a kit transistor: '{line}'")
+            gate = fields[2]
+            value = offsets[device] if KINDS[fields[5]] == "nmos" else -offsets[device]
+            fields[2] = f"{gate}_{device}_offset"
+            body.append(f"V{device}_offset {gate} {fields[2]} dc {value:.6f}")
+            line = " ".join(fields)
+            done.add(device)
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
 def shift_read(text, shifts, name="cell11t"):
     """The cell netlist with M9 and M10 made slower by gate offsets equal to their threshold shifts.
 
     A source in series with the gate lowers the gate drive by its value, which for these devices is the same as
     raising the threshold. Every instance of the cell is shifted.
     """
-    moved = {"XM9": ("G9", shifts["M9"]), "XM10": ("RWL", shifts["M10"])}
-    body, inside, done = [], False, set()
-    for line in text.splitlines():
+    gates = {"XM9": "G9", "XM10": "RWL"}
+    found = {}
+    for line in subckt_lines(text, name):
         fields = line.split()
-        if fields[:2] == [".subckt", name]:
-            inside = True
-        elif inside and fields[:1] == [".ends"]:
-            missing = sorted(set(moved) - done)
-            if missing:
-                raise MismatchError(f"{name}: no {' or '.join(missing)} to shift")
-            for device in sorted(done):
-                gate, value = moved[device]
-                body.append(f"V{device}_shift {gate} {gate}_{device}_shift dc {value:.6f}")
-            inside = False
-        elif inside and fields[:1] and fields[0] in moved:
-            gate, _ = moved[fields[0]]
-            if len(fields) < 5 or fields[2] != gate:
-                raise MismatchError(f"{name}: {fields[0]} has no gate on {gate}: '{line}'")
-            fields[2] = f"{gate}_{fields[0]}_shift"
-            line = " ".join(fields)
-            done.add(fields[0])
-        body.append(line)
-    if not done:
-        raise MismatchError(f"no subcircuit {name} in the netlist")
-    return "\n".join(body) + "\n"
+        if fields and fields[0] in gates:
+            found[fields[0]] = line
+    for device, gate in gates.items():
+        if device not in found:
+            raise MismatchError(f"{name}: no {device} to shift")
+        if found[device].split()[2:3] != [gate]:
+            raise MismatchError(f"{name}: {device} has no gate on {gate}: '{found[device]}'")
+    first, last = subckt_span(text, name)
+    lines = text.splitlines()
+    moved = offset_copy(text, name, name, {"XM9": shifts["M9"], "XM10": shifts["M10"]}).splitlines()
+    return "\n".join(lines[:first] + moved + lines[last + 1:]) + "\n"

@@ -3,27 +3,17 @@ import re
 
 from blemra import mismatch
 
-KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+KINDS = mismatch.KINDS
 SIZE = re.compile(r"^(w|l)=([0-9.]+)u$")
 
 
-class YieldError(ValueError):
-    pass
+# A netlist that can't be offset is refused by blemra/mismatch.py with the same error.
+YieldError = mismatch.MismatchError
+subckt_lines = mismatch.subckt_lines
+offset_copy = mismatch.offset_copy
 
 
 # NETLISTS
-
-def subckt_lines(text, name):
-    """The lines of subcircuit `name`, from its .subckt line to its .ends line."""
-    lines = text.splitlines()
-    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise YieldError(f"{len(start)} subcircuits {name}, one expected")
-    for index in range(start[0] + 1, len(lines)):
-        if lines[index].split()[:1] == [".ends"]:
-            return lines[start[0]:index + 1]
-    raise YieldError(f"subcircuit {name} has no .ends")
-
 
 def device_sizes(text, name):
     """Each transistor of subcircuit `name`: its type, width and length in um."""
@@ -37,36 +27,6 @@ def device_sizes(text, name):
             raise YieldError(f"{name}: {fields[0]} has no w and l in um: '{line}'")
         found[fields[0]] = (KINDS[fields[5]], float(sizes["w"]), float(sizes["l"]))
     return found
-
-
-def offset_copy(text, name, copy, offsets):
-    """A copy of subcircuit `name` called `copy`, with a source in series with the gate of each device in `offsets`.
-
-    An offset in V weakens the device when positive: an nmos gate sits that much below its net and a pmos gate
-    that much above, which is a threshold shift of that size. Returns the copy's text alone.
-    """
-    body, done = [], set()
-    for line in subckt_lines(text, name):
-        fields = line.split()
-        if fields[:2] == [".subckt", name]:
-            line = " ".join([".subckt", copy, *fields[2:]])
-        elif fields[:1] == [".ends"]:
-            missing = sorted(set(offsets) - done)
-            if missing:
-                raise YieldError(f"{name}: no {' or '.join(missing)} to offset")
-            line = f".ends {copy}"
-        elif fields[:1] and fields[0] in offsets:
-            device = fields[0]
-            if len(fields) < 6 or fields[5] not in KINDS:
-                raise YieldError(f"{name}: {device} is not a kit transistor: '{line}'")
-            gate = fields[2]
-            value = offsets[device] if KINDS[fields[5]] == "nmos" else -offsets[device]
-            fields[2] = f"{gate}_{device}_offset"
-            body.append(f"V{device}_offset {gate} {fields[2]} dc {value:.6f}")
-            line = " ".join(fields)
-            done.add(device)
-        body.append(line)
-    return "\n".join(body) + "\n"
 
 
 # OUTCOME OF A RUN

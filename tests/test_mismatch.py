@@ -85,10 +85,11 @@ def test_shift_read_lowers_both_gates():
     text = netlist.render("cell11t", {"length_um": 0.13, "width_um": SIZED})
     shifted = mismatch.shift_read(text, {"M9": 0.03, "M10": 0.05})
     lines = {line.split()[0]: line.split() for line in shifted.splitlines() if line.strip()}
-    assert lines["XM9"][2] == "G9_XM9_shift" and lines["XM10"][2] == "RWL_XM10_shift"
-    # V(G9) - V(G9_XM9_shift) = 30 mV, so M9's gate sits 30 mV below G9
-    assert lines["VXM9_shift"][1:5] == ["G9", "G9_XM9_shift", "dc", "0.030000"]
-    assert lines["VXM10_shift"][1:5] == ["RWL", "RWL_XM10_shift", "dc", "0.050000"]
+    assert lines["XM9"][2] == "G9_XM9_offset" and lines["XM10"][2] == "RWL_XM10_offset"
+    # V(G9) - V(G9_XM9_offset) = 30 mV, so M9's gate sits 30 mV below G9
+    assert lines["VXM9_offset"][1:5] == ["G9", "G9_XM9_offset", "dc", "0.030000"]
+    assert lines["VXM10_offset"][1:5] == ["RWL", "RWL_XM10_offset", "dc", "0.050000"]
+    assert shifted.count(".subckt cell11t ") == 1 and ".ends cell11t" in shifted
     unshifted = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     for device in ("XM1", "XM7", "XM8", "XM11"):
         assert " ".join(lines[device]) == " ".join(unshifted[device].split())
@@ -97,7 +98,7 @@ def test_shift_read_lowers_both_gates():
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("XM9 ", "XM99 "), "no XM9 to shift"),
     (lambda text: text.replace("XM9 N G9", "XM9 N G8"), "no gate on G9"),
-    (lambda text: text.replace(".subckt cell11t", ".subckt other"), "no subcircuit cell11t"),
+    (lambda text: text.replace(".subckt cell11t", ".subckt other"), "0 subcircuits cell11t"),
 ])
 def test_a_cell_that_cant_be_shifted_is_refused(edit, message):
     text = netlist.render("cell11t", {"length_um": 0.13, "width_um": SIZED})
