@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from blemra import mismatch, netlist, read_yield, spice
+from blemra.checks import pex_compare
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZED = {"M1_M3": 0.22, "M2_M4": 0.23, "M5_M6": 0.42, "M7": 0.21, "M10": 0.38, "M8": 0.2, "M9": 0.55, "M11": 0.25}
@@ -168,9 +169,7 @@ def test_read_mc_wire_is_what_the_tile_adds_to_its_cells():
     assert done.returncode == 0, done.stdout + done.stderr
 
     def on(cell, net):
-        lines = [line.split() for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines()]
-        return sum(float(fields[3]) for fields in lines
-                   if len(fields) == 4 and fields[0].startswith("C") and net in fields[1:3])
+        return pex_compare.totals(ROOT / "build" / "extracted" / f"{cell}.spice", [net])[net]
 
     held = 8 * on("cell11t", "RBL") + on("colper", "RBL")
     added = max(on("arr8x8", f"rbl[{column}]") for column in range(8)) - held

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from blemra import netlist, sizes, tech
+from blemra.checks import pex_compare
 from blemra.size import evaluate as evaluation
 from blemra.size import rows as specification
 from blemra import spice
@@ -421,10 +422,9 @@ def extracted_rbl(cell, name):
     done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", cell], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    lines = [line.split() for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines()]
-    return {column: sum(float(fields[3]) for fields in lines
-                        if len(fields) == 4 and fields[0].startswith("C") and name.format(column) in fields[1:3])
-            for column in range(8)}
+    nets = [name.format(column) for column in range(8)]
+    found = pex_compare.totals(ROOT / "build" / "extracted" / f"{cell}.spice", nets)
+    return {column: found[net] for column, net in enumerate(nets)}
 
 
 def test_rbl_wire_within_ten_percent_of_the_extracted_core_and_tile():
