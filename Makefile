@@ -4,12 +4,12 @@ PY := $(VENV)/bin/python
 BLEMRA := PYTHONPATH=$(CURDIR) $(PYTHON) -m blemra
 SIZES := tests/cases/sizes_cell11t.json
 PERIPHERY := tests/cases/sizes_periphery.json
-KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_PYTHON ?= python3.12
 KPEX_VENV := .venv-kpex
 KPEX_VERSION := 0.6.12
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff size pex2 yield clean
+.PHONY: all layouts test unit signoff signoff-figures size pex2 yield clean
 
 all: $(VENV)/installed layouts
 
@@ -23,6 +23,8 @@ $(VENV)/installed: pyproject.toml
 
 # klayout-pex installs on Python 3.12 only, so it has a venv of its own
 $(KPEX_VENV)/installed:
+	@$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+		{ echo "error: make pex2 needs Python 3.12 for klayout-pex; put python3.12 on PATH or set KPEX_PYTHON=/path/to/python3.12" >&2; exit 1; }
 	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
 	touch $@
@@ -70,13 +72,20 @@ yield: $(VENV)/installed
 	$(PY) benches/studies/read_yield.py
 
 # TESTS AND SIGN-OFF
-test: unit signoff
+# The unit tests run nproc at a time, a test file to a worker. Tests marked signoff_figures compare with what
+# signoff run just simulated, so they follow it instead of simulating the tile again.
+JOBS ?= $(shell nproc)
+
+test: unit signoff signoff-figures
 
 unit: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS) --dist loadfile -m "not signoff_figures"
 
 signoff: $(VENV)/installed layouts
 	signoff run signoff/sram11t.toml
+
+signoff-figures: $(VENV)/installed
+	$(PY) -m pytest -q -m signoff_figures
 
 clean:
 	rm -rf build

@@ -1,8 +1,14 @@
 sleep: VDDA against VRET and the supply currents of arr8x8 at the DC point with SLEEP high
 
-* Newton needs more than 500 iterations at ss_m40 on the extracted tile of the present sizes. With fewer it
-* fell back to gmin stepping, which left every latch at its metastable point with Q and QB at 305 mV.
-.option itl1=5000
+* G8, G9 and N of every cell float on leakage alone, so at the cold corners
+* Newton's steps on them keep moving by up to 0.15 mV and seldom meet the
+* default 1 uV tolerance on all 192 nodes in one iteration (3394 iterations at
+* ss_m40, and none in 5000 where VDDA floats). With a vntol of 0.1 mV the
+* clean tile settles in 30 to 52 iterations at every corner, and
+* benches/studies/sleep_convergence.md shows the figures unchanged. On the
+* clean tile a point that Newton missed fell to gmin stepping, which left
+* every latch metastable, so such a miss fails sleep_data instead of passing.
+.option itl1=500 vntol=1e-4
 
 .param vret=0.6
 
@@ -78,9 +84,24 @@ end
 * own leakage.
 let vdda_mv = v(xdut.vdda) * 1e3
 let vdda_offset_mv = abs(v(xdut.vdda) - v(vret)) * 1e3
+let supplies = 0
+let supplies = length(i(vvdd)) * length(i(vvret))
+if supplies = 0
+  echo sleep: a supply current is missing
+  quit 1
+end
 let vdd_sleep_na = -i(vvdd) * 1e9
 let vret_sleep_na = -i(vvret) * 1e9
-let sleep_current_na = vdd_sleep_na + vret_sleep_na
+
+* A supply that sinks is counted as 0, so that a path from VDD into VRET
+* shows as what VDD delivers and not as the small difference of the two.
+let sleep_current_na = 0
+if vdd_sleep_na > 0
+  let sleep_current_na = sleep_current_na + vdd_sleep_na
+end
+if vret_sleep_na > 0
+  let sleep_current_na = sleep_current_na + vret_sleep_na
+end
 echo "vdda_mv = $&vdda_mv"
 echo "vdda_offset_mv = $&vdda_offset_mv"
 echo "sleep_current_na = $&sleep_current_na"

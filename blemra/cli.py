@@ -17,6 +17,7 @@ CONFIG = Path("signoff", "sram11t.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIZES = ROOT / "tests" / "cases" / "sizes_cell11t.json"
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
+STUDY = ROOT / "build" / "size"
 
 
 def kit_klayout():
@@ -210,11 +211,16 @@ def command_size(arguments):
     if out.suffix != ".json":
         raise SystemExit(f"error: the sizes file must be a .json file, not {out}")
 
+    folder = Path(arguments.study)
+    if folder.exists() and not folder.is_dir():
+        raise SystemExit(f"error: --study names a folder for the study, and {folder} is a file")
+
     command = (f"blemra size {arguments.cell} --corners {','.join(processes)} "
                f"--temps {','.join(map(str, temps))} --trials {arguments.trials} --seed {arguments.seed}")
     if out.resolve() != SIZES.resolve():
         command += f" --out {arguments.out}"
-    settings = study.Settings(processes, temps, arguments.trials, arguments.seed, out, arguments.jobs, command)
+    settings = study.Settings(processes, temps, arguments.trials, arguments.seed, out, arguments.jobs, command,
+                              folder)
     try:
         written = study.main(settings)
     except study.SizeError as error:
@@ -281,6 +287,8 @@ def parser():
     size.add_argument("--out", default=str(SIZES.relative_to(ROOT)), help="sizes file to write")
     size.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice runs at a time (default nproc)")
+    size.add_argument("--study", default=str(STUDY.relative_to(ROOT)),
+                      help=f"folder that keeps the study and its runs (default {STUDY.relative_to(ROOT)})")
     size.set_defaults(run=command_size)
 
     pex = commands.add_parser("pex", help="compare each net's total capacitance in Magic's and kpex's extraction")

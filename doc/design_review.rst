@@ -10,13 +10,16 @@ the value of the last read, so every read bench has to set up the history
 that precedes a read.
 
 The project holds the cell11t schematic and layout, the 8x8 cell core
-core8x8 drawn by the Tiler, the cell benches (snm, write, drv, leak and
-disturb) and signoff/sram11t.toml with four planted faults: Q shorted to N
+core8x8 drawn by the Tiler, the tile arr8x8 with its column periphery and
+supply switch, the cell and tile benches and signoff/sram11t.toml with six
+planted faults: Q shorted to N
 in the layout (entries lvs, spec:read_snm and spec:read_snm_ratio), gates
 grown until their source and drain contacts stand closer to poly than Cnt.f
 (the drc item cell11t/Cnt.f), the pull-up pair four times wider
-(spec:write_margin), and a VSS rail of the core cut off from all metal
-(lvs). Every cell-level row of
+(spec:write_margin), a VSS rail of the core cut off from all metal
+(lvs), the retention switch driven with the wrong sense (spec:sleep_offset
+and spec:sleep_data) and the header tied on (spec:sleep_vret and
+spec:sleep_offset). Every cell-level row of
 the specification is met on the extracted cell. Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
 ``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
@@ -273,15 +276,18 @@ The second review of the plan raised three further cases.
        SLEEP high and a stored checkerboard at all 15 corners. Our own rows
        hold VDDA within 20 mV of VRET (sleep_offset), every latch on its
        data (sleep_data) and every RBL held high (sleep_rbl). In
-       ``signoff run signoff/sram11t.toml`` the worst offset is 0.735 mV at
-       ff_125, with no latch or RBL lost. The planted fault
-       tests/faults/retention_wrong_sense.patch feeds the retention gate's
-       NAND from SLEEPB, so the switch never closes. VDDA then floats down,
-       not up, to 42 to 284 mV, because the cells leak more than the
-       header's off current. Both entries are caught, sleep_offset with
-       315.8 to 557.9 mV at all 15 corners and sleep_data with up to 48
-       latches lost at 11 corners. The pattern and wake benches, whose
-       sleep must start from this state, are not built yet
+       ``signoff run signoff/sram11t.toml`` on the working tree committed as
+       2d1f0c4 the worst offset is 1.595 mV at ff_125, with no latch or RBL
+       lost. The planted fault tests/faults/retention_wrong_sense.patch
+       feeds the retention gate's NAND from SLEEPB, so the switch never
+       closes. VDDA then floats down, not up, to 33 to 208 mV, because the
+       cells leak more than the header's off current. Both entries are
+       caught, sleep_offset with 392 to 567 mV at all 15 corners and
+       sleep_data with up to 48 latches lost at 14 corners.
+       benches/studies/sleep_convergence.md shows the bench's present
+       convergence settings giving the figures of the old ones at tt_27,
+       ss_m40 and ff_125. The pattern and wake benches, whose sleep must
+       start from this state, are not built yet
        (``sram11t:spec:pattern_errors``, ``blemra:stretch:wake_read``).
    * - S3
      - low
@@ -409,6 +415,53 @@ R3 and R4 with the read bench of the tile.
        and lvs on all fourteen sets. It now draws core8x8 at each set as
        well, and after the tie contacts moved for core8x8 all fourteen sets
        passed drc and lvs on both cells. The study is not part of CI.
+
+Review of the area and sleep plan
+---------------------------------
+
+The review of the area and sleep plan raised AR1 to AR5. AR1 to AR4 belong
+to the cell's second floorplan and the sizing polish, and wait for them.
+The header-on case below is the measurement behind AR5, and it set the new
+row sleep_vret.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 28 26 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - AR5
+     - low
+     - The sleep current was the sum of the two supplies' signed currents.
+       With VDD driving 281 uA into VRET it read 7.55 nA, and a sum of
+       magnitudes would read 562 uA, twice what flows.
+     - sleep_current_na sums what each supply delivers, a supply that sinks
+       counted as 0.
+     - benches/sleep.sp computes it so. tests/test_sleep.py runs the bench
+       on a stand-in tile with unequal supply currents in both orders, with
+       VRET sinking (2 nA, the figure is VDD's 4 nA) and with VDD sinking
+       (the figure is VRET's 1 nA), and with VRET's source renamed, which
+       must stop the run with "sleep: a supply current is missing".
+   * - header on
+     - high
+     - With the header's gates tied to VSS, VDD drives VDDA against the
+       retention switch in sleep and VRET sinks what VDD delivers (281 uA
+       on the schematic at tt_27). sleep_offset caught it, but no row held
+       VRET to sourcing, and the system's regulator is not assumed to sink.
+     - Our own row sleep_vret holds vret_sleep_na at 0 nA or more at every
+       corner. The planted fault tests/faults/header_on.patch ties the
+       header's gates to VSS in the generator and in the template alike,
+       so lvs still matches, and has an entry against sleep_vret and one
+       against sleep_offset.
+     - ``signoff run signoff/sram11t.toml`` on the working tree committed
+       as 2d1f0c4: sleep_vret is met at every corner, least 0.048 nA at
+       ss_m40. Under the fault VRET sinks 223 to 384 uA and VDDA stands 523
+       to 534 mV above VRET, and both entries are caught at all 15 corners.
+       tests/test_sleep.py holds the row's judgement on a VRET current of
+       +0.001 and -0.001 nA.
 
 Studies
 -------

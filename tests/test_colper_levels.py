@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,11 +9,8 @@ DECK = ROOT / "tests" / "cases" / "colper" / "levels.sp"
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "colper"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return ROOT / "build" / "extracted" / "colper.spice"
+def extracted(tmp_path_factory):
+    return deck.extracted(tmp_path_factory.mktemp("extracted"), "colper")[0]
 
 
 # DR4: a stored 0 discharges RBL, which must give DOUT low, so DOUT equals Q and not its inverse. The drivers

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+import deck
 from blemra import cli
 from blemra.checks import pex_compare
 
 ROOT = Path(__file__).resolve().parents[1]
-MAGIC_FLAT = ROOT / "build" / "extracted" / "arr8x8.spice"
 
 
 # SYNTHETIC NETLISTS
@@ -177,11 +177,9 @@ def test_hand_figure_geometry():
     assert sorted((round(run, 3), round(spacing, 3)) for run, spacing in beside) == BESIDE
 
 
-def test_hand_figure_against_magic():
+def test_hand_figure_against_magic(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH, so Magic's figure for RBL[0] can't be held to the hand figure")
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "arr8x8"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    magic = pex_compare.totals(MAGIC_FLAT, ["RBL[0]"])["RBL[0]"] * 1e15
+    flat = deck.extracted(tmp_path, "arr8x8")[0]
+    magic = pex_compare.totals(flat, ["RBL[0]"])["RBL[0]"] * 1e15
     assert abs(hand_rbl_ff() - magic) <= HAND_WINDOW * magic, f"hand {hand_rbl_ff():.2f} fF, Magic {magic:.2f} fF"

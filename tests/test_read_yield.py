@@ -1,10 +1,10 @@
 import importlib.util
 import math
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck
 from blemra import mismatch, netlist, read_yield, spice
 from blemra.checks import pex_compare
 
@@ -163,13 +163,11 @@ def test_a_meaningless_count_is_refused(failures, samples):
 
 # RBL WIRE OF THE BENCH
 
-def test_read_mc_wire_is_what_the_tile_adds_to_its_cells():
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", "cell11t", "colper", "arr8x8"], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_read_mc_wire_is_what_the_tile_adds_to_its_cells(tmp_path):
+    flat = dict(zip(("cell11t", "colper", "arr8x8"), deck.extracted(tmp_path, "cell11t", "colper", "arr8x8")))
 
     def on(cell, net):
-        return pex_compare.totals(ROOT / "build" / "extracted" / f"{cell}.spice", [net])[net]
+        return pex_compare.totals(flat[cell], [net])[net]
 
     held = 8 * on("cell11t", "RBL") + on("colper", "RBL")
     added = max(on("arr8x8", f"rbl[{column}]") for column in range(8)) - held

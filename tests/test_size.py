@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import deck
 from blemra import netlist, sizes, tech
 from blemra.checks import pex_compare
 from blemra.size import evaluate as evaluation
@@ -382,25 +383,38 @@ def test_bad_arguments_stop_before_anything_runs(tmp_path, arguments, message):
     full = ["size", *arguments]
     if "--trials" not in full:
         full += ["--trials", "1"]
-    done = blemra(*full, "--seed", "7", "--out", out)
+    done = blemra(*full, "--seed", "7", "--out", out, "--study", tmp_path / "study")
     assert done.returncode != 0
     assert done.stderr.startswith("error:") and message in done.stderr, done.stderr
     assert out.read_text() == "earlier"
 
 
+def test_study_folder_that_is_a_file_is_refused(tmp_path):
+    out = tmp_path / "sizes.json"
+    out.write_text("earlier")
+    (tmp_path / "study").write_text("a file")
+    done = blemra("size", "cell11t", "--corners", "tt", "--temps", "27", "--trials", "1", "--seed", "7",
+                  "--out", out, "--study", tmp_path / "study")
+    assert done.returncode != 0
+    assert done.stderr.startswith("error:") and "is a file" in done.stderr, done.stderr
+    assert out.read_text() == "earlier" and (tmp_path / "study").read_text() == "a file"
+
+
 def test_output_must_be_json(tmp_path):
     done = blemra("size", "cell11t", "--corners", "tt", "--temps", "27", "--trials", "1", "--seed", "7",
-                  "--out", tmp_path / "sizes.txt")
+                  "--out", tmp_path / "sizes.txt", "--study", tmp_path / "study")
     assert done.returncode != 0 and "must be a .json file" in done.stderr
 
 
 # A SHORT STUDY ON NGSPICE
 
 def test_short_study_on_ngspice(tmp_path):
+    # a study that make size left in build/size must neither be resumed nor refused here
     out = tmp_path / "sizes.json"
     done = blemra("size", "cell11t", "--corners", "tt", "--temps", "27", "--trials", "2", "--seed", "7",
-                  "--out", out)
+                  "--out", out, "--study", tmp_path / "study")
     assert done.returncode == 0, done.stderr
+    assert (tmp_path / "study" / "cell11t_tt_27_seed7.db").is_file()
     data = json.loads(out.read_text())
     assert sizes.check(data, "cell11t")
     assert data["command"] == f"blemra size cell11t --corners tt --temps 27 --trials 2 --seed 7 --out {out}"
@@ -417,21 +431,18 @@ def test_short_study_on_ngspice(tmp_path):
 
 # RBL WIRE AGAINST THE EXTRACTED CORE
 
-def extracted_rbl(cell, name):
+def extracted_rbl(folder, cell, name):
     """The total capacitance on each RBL of a cell that signoff extracts, in farads."""
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", cell], cwd=ROOT, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
     nets = [name.format(column) for column in range(8)]
-    found = pex_compare.totals(ROOT / "build" / "extracted" / f"{cell}.spice", nets)
+    found = pex_compare.totals(deck.extracted(folder, cell)[0], nets)
     return {column: found[net] for column, net in enumerate(nets)}
 
 
-def test_rbl_wire_within_ten_percent_of_the_extracted_core_and_tile():
+def test_rbl_wire_within_ten_percent_of_the_extracted_core_and_tile(tmp_path):
     widths = sizes.load(ROOT / "tests" / "cases" / "sizes_cell11t.json", "cell11t")["width_um"]
     whole = evaluation.rbl_wire(widths)
     core = whole - tech.RBL_PERIPHERY_AF * 1e-18
-    for column, total in extracted_rbl("core8x8", "RBL[{}]").items():
+    for column, total in extracted_rbl(tmp_path, "core8x8", "RBL[{}]").items():
         assert total == pytest.approx(core, rel=0.10), (column, total, core)
-    for column, total in extracted_rbl("arr8x8", "rbl[{}]").items():
+    for column, total in extracted_rbl(tmp_path, "arr8x8", "rbl[{}]").items():
         assert total == pytest.approx(whole, rel=0.10), (column, total, whole)

@@ -1,5 +1,4 @@
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -14,15 +13,12 @@ PIECES = ROOT / "tests" / "cases" / "sleep" / "pieces.sp"
 CASES = ROOT / "tests" / "cases" / "sleep"
 CONFIG = ROOT / "signoff" / "sram11t.toml"
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
+TILE = ROOT / "build" / "arr8x8.gds"
 FIGURES = {"vdda_mv", "vdda_offset_mv", "sleep_current_na", "vdd_sleep_na", "vret_sleep_na", "data_errors",
            "rbl_lost"}
 ROWS = COLUMNS = 8
 DIN = 0xAA  # the word on DIN[7:0] in the bench
 VRET = 0.6
-
-# The tile that the second method checks: the extraction that signoff simulates, with its pieces extracted too.
-# "schematic" runs it on the typed-out netlist instead.
-TILE = "extracted"
 
 # The schematic agrees with the sum of its pieces within 0.5 % at tt_27. The extracted tile may differ from its
 # extracted pieces where neighbours share diffusion, and the VRET share is the cells' draw less the header's, which
@@ -30,7 +26,7 @@ TILE = "extracted"
 # the present sizes) or a VRET share of the wrong sign lies far outside it.
 AGREEMENT = 0.15
 
-STAND_IN = {"gap": 0, "r_load": "600meg", "r_vdd": "1.2g", "r_header": "1e15",
+STAND_IN = {"gap": 0, "r_load": "600meg", "r_vdd": "1.2g", "r_header": "1e15", "i_back": 0,
             "odd_row": -1, "odd_col": -1, "odd_level": 0, "dout_level": 1}
 
 
@@ -129,12 +125,40 @@ def test_each_supply_share(tmp_path, r_vdd, r_load, vdd_na, vret_na):
     assert figures["sleep_current_na"] == pytest.approx(vdd_na + vret_na, abs=1e-4)
 
 
+def vret_row():
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == "sleep_vret"]
+    assert len(rows) == 1 and rows[0]["figure"] == "sleep.vret_sleep_na" and "max" not in rows[0]
+    return rows[0]["min"]
+
+
 def test_header_leak_makes_vret_sink(tmp_path):
-    # 3 nA leaks from VDD into VDDA through 200 Mohm and the load takes 1 nA, so VRET takes back 2 nA
+    # 3 nA leaks from VDD into VDDA through 200 Mohm and the load takes 1 nA, so VRET takes back 2 nA; the
+    # sleep current is what VDD delivers, not the 2 nA that the signed sum gives
     figures = run_stand_in(tmp_path, r_header="200meg")
     assert figures["vdd_sleep_na"] == pytest.approx(4, abs=1e-4)
     assert figures["vret_sleep_na"] == pytest.approx(-2, abs=1e-4)
-    assert figures["sleep_current_na"] == pytest.approx(2, abs=1e-4)
+    assert figures["sleep_current_na"] == pytest.approx(4, abs=1e-4)
+    assert figures["vret_sleep_na"] < vret_row()
+
+
+def test_current_pushed_into_vdd_makes_vdd_sink(tmp_path):
+    # 3 nA pushed into VDD against the 1 nA of its load, so VDD takes back 2 nA and only VRET's 1 nA counts
+    figures = run_stand_in(tmp_path, i_back="3n")
+    assert figures["vdd_sleep_na"] == pytest.approx(-2, abs=1e-4)
+    assert figures["vret_sleep_na"] == pytest.approx(1, abs=1e-4)
+    assert figures["sleep_current_na"] == pytest.approx(1, abs=1e-4)
+    assert figures["vret_sleep_na"] >= vret_row()
+
+
+@pytest.mark.parametrize("r_header, vret_na, sources", [
+    ("600.6006meg", 0.001, True),   # the header brings 0.999 nA of the load's 1 nA
+    ("599.4006meg", -0.001, False),  # the header brings 1.001 nA
+])
+def test_vret_either_side_of_zero(tmp_path, r_header, vret_na, sources):
+    figures = run_stand_in(tmp_path, r_header=r_header)
+    assert figures["vret_sleep_na"] == pytest.approx(vret_na, abs=2e-5)
+    assert figures["sleep_current_na"] == pytest.approx(figures["vdd_sleep_na"] + max(vret_na, 0), abs=2e-5)
+    assert (figures["vret_sleep_na"] >= vret_row()) == sources
 
 
 @pytest.mark.parametrize("row, column, level, held", [
@@ -174,32 +198,24 @@ def test_missing_netlist(tmp_path):
     assert not FIGURES & set(deck.figures((tmp_path / "run.log").read_text()))
 
 
+def test_missing_supply_current(tmp_path):
+    # VRET fed by a source of another name, so the bench finds no current for it
+    bench = tmp_path / "sleep_renamed.sp"
+    text = BENCH.read_text()
+    assert text.count("\nVvret VRET 0 {vret}\n") == 1
+    bench.write_text(text.replace("\nVvret VRET 0 {vret}\n", "\nVretention VRET 0 {vret}\n"))
+    with pytest.raises(deck.DeckError):
+        deck.run(bench, CASES / "rails.spice", tmp_path / "run", params=STAND_IN)
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "sleep: a supply current is missing" in log
+    assert not {"sleep_current_na", "vdd_sleep_na", "vret_sleep_na"} & set(deck.figures(log))
+
+
 # SECOND METHOD
 
 def test_flat_nodes():
     assert deck.flat_nodes("v(xdut.xr7c0.qb) v(xdut.xsw.gh) v(xdut.vdda) v(xdut.rbl[3])") == \
         "v(xdut.xr7c0_qb) v(xdut.xsw_gh) v(xdut.vdda) v(xdut.rbl[3])"
-
-
-def tile_files(folder):
-    """The bench, the tile's netlist and the netlist that holds cell11t, colper and pswitch."""
-    if TILE == "schematic":
-        tile = netlist.write_tile("cell11t", ROOT / "tests" / "cases" / "sizes_cell11t.json", PERIPHERY,
-                                  ROWS, COLUMNS, "arr8x8", folder / "arr8x8.spice")
-        return BENCH, tile, tile
-    cells = ("arr8x8", "cell11t", "colper", "pswitch")
-    done = subprocess.run(["signoff", "extract", "signoff/sram11t.toml", *cells], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    extracted = ROOT / "build" / "extracted"
-    needed = [extracted / f"{cell}.spice" for cell in cells]
-    missing = [str(path) for path in needed if not path.is_file()]
-    assert not missing, f"signoff extract has not written {', '.join(missing)}"
-    bench = folder / "sleep_flat.sp"
-    bench.write_text(deck.flat_nodes(BENCH.read_text()))
-    pieces = folder / "pieces.spice"
-    pieces.write_text("\n".join(path.read_text() for path in needed[1:]))
-    return bench, needed[0], pieces
 
 
 def header_size():
@@ -228,20 +244,25 @@ def sums(pieces):
     vdd += sum(pieces[f"colper_din{din(column)}_vdd_na"] for column in range(COLUMNS))
     vdd += pieces["switch_vdd_na"]
     vret -= fingers * pieces["finger_na"]
-    return {"vdd_sleep_na": vdd, "vret_sleep_na": vret, "sleep_current_na": vdd + vret}
+    return {"vdd_sleep_na": vdd, "vret_sleep_na": vret, "sleep_current_na": max(vdd, 0) + max(vret, 0)}
 
 
+# The tile's figures are those of signoff run's sleep bench at tt_27, so make test runs these after it; the
+# pieces are simulated here, from the same extraction.
 @pytest.fixture(scope="module")
 def tile_at_tt_27(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tile")
-    bench, tile, pieces_netlist = tile_files(folder)
-    figures = deck.run(bench, tile, folder / "tile")
+    figures = deck.signoff_figures("sleep", "tt_27", TILE)
+    needed = deck.extracted(folder / "extracted", "cell11t", "colper", "pswitch")
+    pieces_netlist = folder / "pieces.spice"
+    pieces_netlist.write_text("\n".join(path.read_text() for path in needed))
     width, length, _ = header_size()
     params = {"vdda_level": figures["vdda_mv"] / 1e3, "w_header": f"{width}u", "l_header": f"{length}u"}
     pieces = deck.run(PIECES, pieces_netlist, folder / "pieces", params=params)
     return figures, pieces
 
 
+@pytest.mark.signoff_figures
 def test_tile_at_tt_27(tile_at_tt_27):
     figures, _ = tile_at_tt_27
     assert set(figures) == FIGURES
@@ -249,6 +270,7 @@ def test_tile_at_tt_27(tile_at_tt_27):
     assert figures["data_errors"] == 0 and figures["rbl_lost"] == 0
 
 
+@pytest.mark.signoff_figures
 def test_pieces_hold_their_data(tile_at_tt_27):
     figures, pieces = tile_at_tt_27
     for din_level in (0, 1):
@@ -256,6 +278,7 @@ def test_pieces_hold_their_data(tile_at_tt_27):
         assert pieces[f"cell_q1_din{din_level}_q_mv"] > 0.9 * figures["vdda_mv"]
 
 
+@pytest.mark.signoff_figures
 @pytest.mark.parametrize("figure", ["vdd_sleep_na", "vret_sleep_na", "sleep_current_na"])
 def test_tile_against_its_pieces(tile_at_tt_27, figure):
     figures, pieces = tile_at_tt_27

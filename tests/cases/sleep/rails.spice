@@ -1,4 +1,5 @@
-* arr8x8 stand-in: VDDA a set gap from VRET, a load on VDDA, a load on VDD and a leaking header
+* arr8x8 stand-in: VDDA a set gap from VRET, a load on VDDA, a load on VDD, a leaking header and a current
+* pushed back into VDD
 
 .include stubs.inc
 
@@ -10,4 +11,5 @@ Vgap VDDA VRET {gap}
 Rload VDDA VSS {r_load}
 Rvdd VDD VSS {r_vdd}
 Rheader VDD VDDA {r_header}
+Iback VSS VDD {i_back}
 .ends arr8x8

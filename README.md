@@ -7,9 +7,11 @@ blemra draws a decoupled-read 11T SRAM bitcell for IHP SG13G2 (sg13_lv_nmos and 
 On a fresh machine, from the repository's root:
 
     make        # creates .venv and builds every layout and netlist from source
-    make test   # unit tests, then signoff run signoff/sram11t.toml
+    make test   # unit tests, signoff run signoff/sram11t.toml, then the tests on signoff's figures
 
-The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout, numpy, optuna and pytest) are installed into `.venv` by `make`, and the benches' post scripts run with `.venv/bin/python`, so nothing is installed outside the project.
+The project needs these tools on PATH: `signoff` (the sign-off command), `klayout`, `ngspice`, `magic` and `netgen`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages (klayout, numpy, optuna, pytest and pytest-xdist) are installed into `.venv` by `make`, and the benches' post scripts run with `.venv/bin/python`, so nothing is installed outside the project.
+
+`make test` runs the unit tests nproc at a time, one test file to a worker (`JOBS=N` sets another count). The tests marked `signoff_figures` compare a second method with the figures that `signoff run` just wrote to build/signoff/sram11t/, so they run after it (`make signoff-figures`), and a missing or older run fails them.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, with its reason.
 
@@ -45,7 +47,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 
 ## Sizing
 
-`make size` runs `blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7`, an Optuna study over batch ngspice that rewrites tests/cases/sizes_cell11t.json with the widths of least pitch area that meet every cell row and the column's read rows with a 15 % guard band at every corner, and with every figure they were judged on (doc/sizing.md). It runs in the project's .venv, which holds Optuna. The study is kept in build/size/, so an interrupted run resumes where it stopped and writes the same file. `--jobs` sets the ngspice runs at a time (nproc by default). A process corner, temperature or count that the study cannot take, or a study in which no trial meets every row, stops the command with one line starting `error:` and leaves the sizes file untouched.
+`make size` runs `blemra size cell11t --corners tt,ss,ff,sf,fs --temps -40,27,125 --trials 60 --seed 7`, an Optuna study over batch ngspice that rewrites tests/cases/sizes_cell11t.json with the widths of least pitch area that meet every cell row and the column's read rows with a 15 % guard band at every corner, and with every figure they were judged on (doc/sizing.md). It runs in the project's .venv, which holds Optuna. The study is kept in build/size/ (`--study` names another folder), so an interrupted run resumes where it stopped and writes the same file. `--jobs` sets the ngspice runs at a time (nproc by default). A process corner, temperature or count that the study cannot take, or a study in which no trial meets every row, stops the command with one line starting `error:` and leaves the sizes file untouched.
 
 ## Benches
 
@@ -61,11 +63,11 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | column (blemra size only, not in the configuration) | benches/column.sp | rbl_100mv_ps, dout_ps, dout_errors, dout_errors_guard, rbl_dip_mv |
 | read_mc (eight cell11t and a colper, row read_correct_mc) | benches/read_mc.sp | dout_errors (DOUT not low at the end of the 5 ns window of a read 0 after a rewrite, or low as RWL rose), dout_ps |
 | read (arr8x8) | benches/read.sp, benches/read_post.py | rbl_100mv_ps (the slowest read 0, with its row and column), dout_errors (of 32 reads), rbl_dip_mv, energy_fj (per bit, the largest word), reads |
-| sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, VRET negative when it sinks), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
+| sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, negative when it sinks; sleep_current_na sums the two with a sinking supply counted as 0), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
 
 ## Second extraction
 
-`make pex2` extracts arr8x8 a second time with klayout-pex (its 2.5D engine, in a Python 3.12 venv of its own, .venv-kpex) and compares the total capacitance of each RBL and of BL[0] with Magic's extraction through `blemra pex MAGIC KPEX`, outside CI. The results and a hand figure for RBL[0] are in doc/extraction.md.
+`make pex2` extracts arr8x8 a second time with klayout-pex (its 2.5D engine, in a Python 3.12 venv of its own, .venv-kpex, made from `python3.12` on PATH; `make pex2 KPEX_PYTHON=/path/to/python3.12` takes another) and compares the total capacitance of each RBL and of BL[0] with Magic's extraction through `blemra pex MAGIC KPEX`, outside CI. The results and a hand figure for RBL[0] are in doc/extraction.md.
 
 ## Read yield
 

@@ -43,9 +43,9 @@ The header's eight 1 um fingers are sized for a full-row write and for the wake.
 
 ### The sleep point
 
-benches/sleep.sp finds the DC point of the extracted tile with SLEEP high, VRET at 0.6 V, every wordline low, PRE_N high, DIN at 0xAA and a checkerboard stored in the latches (case S2 of the design review). It prints VDDA's distance from VRET, what VDD and VRET deliver, the latches that lost their data and the columns whose DOUT is not high. Three rows of our own in signoff/sram11t.toml hold them at every corner: sleep_offset (at most 20 mV), sleep_data and sleep_rbl (none). The sleep current is a stretch row at tt_27.
+benches/sleep.sp finds the DC point of the extracted tile with SLEEP high, VRET at 0.6 V, every wordline low, PRE_N high, DIN at 0xAA and a checkerboard stored in the latches (case S2 of the design review). It prints VDDA's distance from VRET, what VDD and VRET deliver, the latches that lost their data and the columns whose DOUT is not high. Four rows of our own in signoff/sram11t.toml hold them at every corner: sleep_offset (at most 20 mV), sleep_data and sleep_rbl (none), and sleep_vret (VRET delivers at least 0 nA). The system's retention rail is a regulator that is not assumed to sink current, so a VDDA that the header's off current lifted above VRET would drift up during a long sleep. The sleep current is what the two supplies deliver, a supply that sinks counted as 0, and it is a stretch row at tt_27. A path from VDD into VRET therefore shows as what VDD delivers, not as the small difference of the two signed currents.
 
-In `signoff run signoff/sram11t.toml` on the committed sizes every latch and every RBL held at all 15 corners, and the offset stayed under 1.6 mV:
+In `signoff run signoff/sram11t.toml` on the committed sizes (the working tree committed as 2d1f0c4) every latch and every RBL held at all 15 corners, the offset stayed under 1.6 mV, and VRET sourced at least 0.048 nA (ss_m40):
 
 | corner | VDDA from VRET (mV) | from VDD (nA) | from VRET (nA) | together (nA) |
 |---|---|---|---|---|
@@ -56,9 +56,9 @@ In `signoff run signoff/sram11t.toml` on the committed sizes every latch and eve
 | sf_125 | 0.298 | 194.3 | 101.8 | 296.1 |
 | fs_125 | 1.063 | 218.4 | 242.7 | 461.1 |
 
-VRET sources current at every corner, so the header's off current never exceeds what the cells draw. The cell of the present sizes leaks about twice as much as that of the study before this specification (2.918 nA at tt_27 and 866.3 nA at ff_125 then), because its read path and access pair are wider.
+VRET sources current at every corner, so the header's off current never exceeds what the cells draw. The planted fault tests/faults/header_on.patch ties the header's gates to VSS in the generator and the template alike. VDD then drives VDDA against the retention switch, VDDA stands 523 to 534 mV above VRET and VRET sinks 223 to 384 uA, so both of its entries, against sleep_vret and sleep_offset, are caught at all 15 corners. The cell of the present sizes leaks about twice as much as that of the study before this specification (2.918 nA at tt_27 and 866.3 nA at ff_125 then), because its read path and access pair are wider.
 
-At ss_m40 Newton needs more than 500 iterations on this tile. With 500, ngspice fell back to gmin stepping, which ended on the metastable point of every latch (Q and QB at 305 mV, 5.8 nA from VRET) and sleep_data failed with all 64 latches. The bench now allows 5000 iterations, and Newton reaches the stored state directly.
+G8, G9 and N float on leakage alone, and at the cold corners Newton's steps on them never settled within the default 1 uV tolerance for long (3394 iterations at ss_m40, and none in 5000 with the retention switch driven wrong). When Newton gave up, gmin stepping ended on the metastable point of every latch (Q and QB at 305 mV) and sleep_data failed with all 64 latches. The bench now allows 0.1 mV (vntol) and 500 iterations, and the clean tile settles in 30 to 52 iterations at every corner. benches/studies/sleep_convergence.md compares both forms at tt_27, ss_m40 and ff_125, clean and under both faults that target the bench: every figure agrees within 0.05 % and every count exactly, and the runs at ss_m40 take 3 s instead of 146 s clean and 497 s under the wrong sense.
 
 tests/test_sleep.py checks the tt_27 figures against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers. The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The test allows 15 % on each supply and on the total.
 
