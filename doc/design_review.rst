@@ -182,8 +182,14 @@ These are the findings DR1 to DR10 of the design review.
        measurement windows, single-threaded ngspice with nproc runs, and
        stage times printed by .ci/run.
      - .ci/run prints the time of each stage, and signoff runs every
-       ngspice process with one thread. The run under ``taskset -c 0,1``
-       waits in ``blemra:ci-time``. benches/drv.sp finds VDDA by bisection
+       ngspice process with one thread. A clean clone of 8fd0fcc with an
+       empty HOME, run under ``taskset -c 0,1`` with nothing else on the
+       machine, passed in 14 min 59 s (install 15 s, build 12 s, unit tests
+       166 s, signoff 700 s of which spec 457 s and faults 243 s, tests on
+       signoff's figures 5 s; 1740 core-seconds). The same clone on 8 cores
+       took 5 min 11 s in a clone of the same commit. At 763d211 the 2-core run had taken 28.3 min and
+       3135 core-seconds, most of it in the sleep bench's operating point
+       (benches/studies/sleep_convergence.md). benches/drv.sp finds VDDA by bisection
        on a 5 mV grid in one ngspice run (nine trials for each bitline
        polarity), and the wake bisection comes with its bench. Both study drivers below run ngspice with one thread
        and at most nproc runs at a time.
@@ -276,8 +282,8 @@ The second review of the plan raised three further cases.
        SLEEP high and a stored checkerboard at all 15 corners. Our own rows
        hold VDDA within 20 mV of VRET (sleep_offset), every latch on its
        data (sleep_data) and every RBL held high (sleep_rbl). In
-       ``signoff run signoff/sram11t.toml`` on the working tree committed as
-       2d1f0c4 the worst offset is 1.595 mV at ff_125, with no latch or RBL
+       ``signoff run signoff/sram11t.toml`` in the clean-clone CI run of
+       8fd0fcc the worst offset is 1.595 mV at ff_125, with no latch or RBL
        lost. The planted fault tests/faults/retention_wrong_sense.patch
        feeds the retention gate's NAND from SLEEPB, so the switch never
        closes. VDDA then floats down, not up, to 33 to 208 mV, because the
@@ -456,8 +462,8 @@ row sleep_vret.
        header's gates to VSS in the generator and in the template alike,
        so lvs still matches, and has an entry against sleep_vret and one
        against sleep_offset.
-     - ``signoff run signoff/sram11t.toml`` on the working tree committed
-       as 2d1f0c4: sleep_vret is met at every corner, least 0.048 nA at
+     - ``signoff run signoff/sram11t.toml`` in the clean-clone CI run of
+       8fd0fcc: sleep_vret is met at every corner, least 0.048 nA at
        ss_m40. Under the fault VRET sinks 223 to 384 uA and VDDA stands 523
        to 534 mV above VRET, and both entries are caught at all 15 corners.
        tests/test_sleep.py holds the row's judgement on a VRET current of

@@ -45,7 +45,7 @@ The header's eight 1 um fingers are sized for a full-row write and for the wake.
 
 benches/sleep.sp finds the DC point of the extracted tile with SLEEP high, VRET at 0.6 V, every wordline low, PRE_N high, DIN at 0xAA and a checkerboard stored in the latches (case S2 of the design review). It prints VDDA's distance from VRET, what VDD and VRET deliver, the latches that lost their data and the columns whose DOUT is not high. Four rows of our own in signoff/sram11t.toml hold them at every corner: sleep_offset (at most 20 mV), sleep_data and sleep_rbl (none), and sleep_vret (VRET delivers at least 0 nA). The system's retention rail is a regulator that is not assumed to sink current, so a VDDA that the header's off current lifted above VRET would drift up during a long sleep. The sleep current is what the two supplies deliver, a supply that sinks counted as 0, and it is a stretch row at tt_27. A path from VDD into VRET therefore shows as what VDD delivers, not as the small difference of the two signed currents.
 
-In `signoff run signoff/sram11t.toml` on the committed sizes (the working tree committed as 2d1f0c4) every latch and every RBL held at all 15 corners, the offset stayed under 1.6 mV, and VRET sourced at least 0.048 nA (ss_m40):
+In `signoff run signoff/sram11t.toml` on the committed sizes (the clean-clone CI run of 8fd0fcc) every latch and every RBL held at all 15 corners, the offset stayed under 1.6 mV, and VRET sourced at least 0.048 nA (ss_m40):
 
 | corner | VDDA from VRET (mV) | from VDD (nA) | from VRET (nA) | together (nA) |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ VRET sources current at every corner, so the header's off current never exceeds 
 
 G8, G9 and N float on leakage alone, and at the cold corners Newton's steps on them never settled within the default 1 uV tolerance for long (3394 iterations at ss_m40, and none in 5000 with the retention switch driven wrong). When Newton gave up, gmin stepping ended on the metastable point of every latch (Q and QB at 305 mV) and sleep_data failed with all 64 latches. The bench now allows 0.1 mV (vntol) and 500 iterations, and the clean tile settles in 30 to 52 iterations at every corner. benches/studies/sleep_convergence.md compares both forms at tt_27, ss_m40 and ff_125, clean and under both faults that target the bench: every figure agrees within 0.05 % and every count exactly, and the runs at ss_m40 take 3 s instead of 146 s clean and 497 s under the wrong sense.
 
-tests/test_sleep.py checks the tt_27 figures against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers. The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The test allows 15 % on each supply and on the total.
+tests/test_sleep.py checks the tt_27 figures of the last `signoff run` against the sum of one-piece simulations of the extracted cells at the same bias: 64 bitcells in the checkerboard's states, eight colpers, the switch alone and a one-device run of the header's eight fingers. The header's off current flows into VDDA and is spent in the cells, so it moves current from VRET to VDD and leaves the total alone. The test allows 15 % on each supply and on the total.
 
 ### The read
 

@@ -33,7 +33,7 @@ benches/column.sp stands in for the tile's read bench (benches/read.sp), which r
 - RBL carries the load of blemra/tech.py: 81 aF/um over the core's height from ring to ring, 315 aF and 192 aF per um of M11 for each cell's M11 landing, and 3.08 fF that colper and the joint to it add in the tile. The three core terms fit the RBLs of three extracted cores exactly (the first sizes and the winners of the two studies before the committed one). At the committed sizes the load is 10.44 fF, against 10.51 to 10.53 fF on the RBLs of the extracted arr8x8, and tests/test_size.py holds the core's part and the whole within 10 % of the extracted core8x8 and arr8x8.
 - Each cell carries the wiring of its storage and read nodes, taken from an extracted cell (blemra/tech.py, CELL_WIRING_AF, 3.94 fF over Q, QB, G8, G9 and N, from the second attempt's cell below). M10 charges G9 through this load in the read 0 after a rewrite. Without it the column read 869 ps at ss_m40 on the sizes of the study before this specification, against 999 ps on the extracted tile.
 
-tests/test_read_tile.py holds the column's RBL time at ss_m40 within 10 % of the read bench's on the extracted tile. On the committed sizes the column reads 688.9 ps and the tile 630.6 ps.
+tests/test_read_tile.py holds the column's RBL time at ss_m40 within 10 % of the read bench's on the extracted tile, as `signoff run` last printed it (the test runs after signoff in `make test`). On the committed sizes the column reads 688.9 ps and the tile 630.6 ps.
 
 read_correct_hs is our own row for case S1. The read 0 after a rewrite fails on the summed threshold shift of M9 and M10, so the column reads again with every cell's M9 and M10 made slower by gate offsets (blemra/mismatch.py). The offsets sum to 3.60 sigma of that sum, the distance that a failure rate of 1.57e-4 per cell needs (99 % of 8x8 tiles free of a failing cell), and are shared in proportion to each device's variance, which is the most likely failing point when the sum decides. Each sigma is the kit's delvto mismatch, 3.9 mV um over the square root of the device's area. benches/studies/read_yield.md compares this rule with the fuller direction and with sampled mismatch.
 

@@ -15,7 +15,7 @@ The script extracts arr8x8 with `signoff extract` and, for each planted fault wh
 
 ## Results
 
-The run was made on the working tree committed as 2d1f0c4, with four runs at a time on an 8-core machine while a `signoff run` used the other cores. Differences are (after - before) / before. The counts (data_errors and rbl_lost) were equal in every case: 0 on the clean and header-on tiles, and 48, 0 and 48 latches lost under the wrong sense at tt_27, ss_m40 and ff_125.
+The run below was made on a clean clone of 8fd0fcc, six runs at a time on an 8-core machine with nothing else running. An earlier run on the working tree before that commit, four at a time beside a `signoff run`, gave the same figures and iteration counts. Differences are (after - before) / before. The counts (data_errors and rbl_lost) were equal in every case: 0 on the clean and header-on tiles, and 48, 0 and 48 latches lost under the wrong sense at tt_27, ss_m40 and ff_125.
 
 | netlist | corner | vdda_mv | vdda_offset_mv | vdd_sleep_na | vret_sleep_na | sleep_current_na | largest difference (%) |
 |---|---|---|---|---|---|---|---|
@@ -33,21 +33,21 @@ The figures in the table are the committed form's. Before the change the clean s
 
 | netlist | corner | iterations before | after | wall time before (s) | after (s) |
 |---|---|---|---|---|---|
-| clean | tt_27 | 42 | 42 | 2.7 | 2.6 |
-| clean | ss_m40 | 3394 | 39 | 145.6 | 3.2 |
-| clean | ff_125 | 35 | 35 | 2.5 | 2.4 |
+| clean | tt_27 | 42 | 42 | 2.6 | 2.8 |
+| clean | ss_m40 | 3394 | 39 | 112.0 | 3.1 |
+| clean | ff_125 | 35 | 35 | 2.7 | 2.6 |
 | retention_wrong_sense | tt_27 | 59 | 59 | 2.8 | 2.7 |
-| retention_wrong_sense | ss_m40 | 15,305 | 52 | 496.9 | 3.3 |
-| retention_wrong_sense | ff_125 | 189 | 189 | 3.4 | 4.4 |
-| header_on | tt_27 | 49 | 49 | 4.1 | 3.0 |
-| header_on | ss_m40 | 54 | 54 | 4.3 | 6.9 |
-| header_on | ff_125 | 39 | 39 | 3.7 | 3.8 |
+| retention_wrong_sense | ss_m40 | 15,305 | 52 | 479.7 | 3.3 |
+| retention_wrong_sense | ff_125 | 189 | 189 | 3.1 | 3.3 |
+| header_on | tt_27 | 49 | 49 | 2.8 | 2.8 |
+| header_on | ss_m40 | 54 | 54 | 3.4 | 3.5 |
+| header_on | ff_125 | 39 | 39 | 2.5 | 2.5 |
 
-The study took 9 min 8 s of wall time, almost all of it the two slow runs of the old form. In the CI run of 763d211 the wrong-sense entries took about 520 s at tt_125 as well, a corner this study does not run.
+The study took 8 min 32 s of wall time, almost all of it the builds of the two faulted copies and the two slow runs of the old form. In the CI run of 763d211 the wrong-sense entries took about 520 s at tt_125 as well, a corner this study does not run.
 
 ## What else was tried
 
-At ss_m40 on the clean tile, and at all 15 corners where named, run on the extracted netlists that signoff simulates:
+At ss_m40 on the clean tile, and at all 15 corners where named, on the extracted netlists of the working tree before 8fd0fcc, composed as signoff composes them:
 
 | variant | result |
 |---|---|
