@@ -51,6 +51,13 @@ def test_a_missing_figure_is_a_miss(side):
     assert study.misses(*pair) == ["rbl_lost missing"]
 
 
+def test_the_table_shows_a_missing_figure_and_the_gate_still_fails():
+    short = {name: value for name, value in SAME.items() if name != "vdd_sleep_na"}
+    text = study.table({("clean", "tt_27"): {"before": SAME, "after": short}})
+    assert "| clean | tt_27 | vdd_sleep_na | 3 | missing |  |" in text
+    assert study.misses(SAME, short) == ["vdd_sleep_na missing"]
+
+
 # THE TWO FORMS OF THE BENCH
 
 def test_forms_differ_in_the_option_line_alone():

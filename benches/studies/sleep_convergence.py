@@ -48,11 +48,11 @@ def forms(text):
 def patches(config=CONFIG):
     """Each planted fault patch whose entry must fail a row on the sleep bench, once."""
     data = tomllib.loads(Path(config).read_text())
-    benches = {row["name"] for row in data.get("spec", []) if row["figure"].startswith("sleep.")}
+    rows = {row["name"] for row in data.get("spec", []) if row["figure"].startswith("sleep.")}
     found = []
     for fault in data.get("fault", []):
         kind, _, row = fault.get("fails", "").partition(":")
-        if kind == "spec" and row in benches and fault.get("patch") and fault["patch"] not in found:
+        if kind == "spec" and row in rows and fault.get("patch") and fault["patch"] not in found:
             found.append(fault["patch"])
     return found
 
@@ -140,13 +140,15 @@ def run(text, netlist, folder, corner):
 
 
 def table(results):
+    """The Markdown table of both forms; a figure that a run did not print stands as 'missing'."""
     lines = ["| netlist | corner | figure | before | after | difference (%) |", "|---|---|---|---|---|---|"]
     for (netlist, corner), pair in results.items():
         for name in (*FIGURES, "iterations", "seconds"):
             before, after = pair["before"].get(name), pair["after"].get(name)
             change = "" if name in ("iterations", "seconds") or before is None or after is None \
                 else f"{difference_pct(before, after):+.3f}"
-            lines.append(f"| {netlist} | {corner} | {name} | {before:g} | {after:g} | {change} |")
+            shown = ["missing" if value is None else f"{value:g}" for value in (before, after)]
+            lines.append(f"| {netlist} | {corner} | {name} | {shown[0]} | {shown[1]} | {change} |")
     return "\n".join(lines)
 
 
