@@ -9,7 +9,7 @@ KPEX_VENV := .venv-kpex
 KPEX_VERSION := 0.6.12
 SOURCES := $(shell find blemra -name '*.py') schematic/cell11t.spice
 
-.PHONY: all layouts test unit signoff signoff-figures size pex2 yield clean
+.PHONY: all layouts test unit signoff signoff-figures size pex2 yield wake clean
 
 all: $(VENV)/installed layouts
 
@@ -70,6 +70,12 @@ pex2: $(VENV)/installed $(KPEX_VENV)/installed build/extracted/arr8x8.spice
 # the read 0 after a rewrite under threshold mismatch at ss_m40 and sf_m40, outside CI; at most four ngspice runs at once
 yield: $(VENV)/installed
 	$(PY) benches/studies/read_yield.py
+
+# WAKE TIME
+# the wake bench's first read bisected to 0.1 ns at every corner, outside CI; it rewrites the wake table of
+# doc/arr8x8.md, against which tests/test_wake.py holds the datasheet's wake time
+wake: $(VENV)/installed layouts
+	$(PY) benches/studies/wake_bisect.py --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 # The unit tests run nproc at a time, a test file to a worker. Tests marked signoff_figures compare with what

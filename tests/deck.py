@@ -98,6 +98,7 @@ def signoff_value(row, where, layout):
     return float(found[0]["value"])
 
 
-def signoff_figures(bench, corner, layout):
-    """Every figure that the last signoff run's bench printed at one corner, from its run's log."""
-    return figures(signoff_output(SIGNOFF_RUN / "spec" / bench / corner / "run.log", layout).read_text())
+def signoff_figures(bench, corner, layout, log="run.log"):
+    """Every figure that the last signoff run's bench printed at one corner, from its run's log, or from
+    post.log for what its post script printed."""
+    return figures(signoff_output(SIGNOFF_RUN / "spec" / bench / corner / log, layout).read_text())

@@ -104,6 +104,13 @@ The energy of a word is about 30 fJ per bit at every corner but the hot fast one
 
 The sizing column reads 688.9 ps at ss_m40 on the committed sizes (the sizes file), 9.2 % slower than the tile, and tests/test_read_tile.py holds the two within 10 %.
 
+### The wake time
+
+`make wake` bisects the wake bench's first read at every corner. A start passes when VDDA is back within 20 mV of VDD at the first precharge and all four runs read their row right.
+
+<!-- wake table: typed out by make wake (benches/studies/wake_bisect.py) -->
+<!-- end of wake table -->
+
 ## core8x8
 
 `blemra array cell11t --rows 8 --cols 8 -o build/core8x8.gds` draws the core with the Tiler (blemra/prim/tiler.py) and writes its netlist to build/spice/core8x8.spice. The netlist is typed out by blemra/netlist.py from the hand-written cell11t template, so it shares no code with the layout generators. Each of the 64 cells is an instance of the cell11t layout, and LVS compares all 704 devices against the schematic with their sizes.
