@@ -80,9 +80,10 @@ Cdout6 DOUT6 0 5f
 Cdout7 DOUT7 0 5f
 
 * STARTING POINT
-* G8, G9 and N float on leakage in the DC point with SLEEP high, so Newton is given the sleep bench's
-* tolerance on them (benches/sleep.sp).
-.option itl1=500 vntol=1e-4
+* G8, G9 and N float on leakage in the DC point with SLEEP high, so Newton gets 500 iterations and 10 uV.
+* With the sleep bench's 0.1 mV (benches/sleep.sp) the history run of row 7 at sf_m40 stopped on a timestep
+* too small at GRD of the switch for some wake times.
+.option itl1=500 vntol=1e-5
 .param q_high={vdd - (vdd - 0.6) * dc}
 .nodeset v(xdut.xsw.gh)={vdd * dc} v(xdut.xsw.gr)={vdd * (1 - dc)}
 .nodeset v(xdut.rbl[0])={vdd} v(xdut.rbl[1])={vdd} v(xdut.rbl[2])={vdd} v(xdut.rbl[3])={vdd}
@@ -140,6 +141,11 @@ if bisect = 1
           run
           meas tran sleep_end when v(sleep)=0.6 fall=last
           let first_access = sleep_end + trial
+          let reached = time[length(time) - 1]
+          if reached lt first_access + 7.3e-9
+            echo wake: a run of the bisection stopped before its end
+            quit 1
+          end
           meas tran vdda_first find v(xdut.vdda) at=$&first_access
           meas tran vdd_first find v(vdd) at=$&first_access
           if vdda_first lt vdd_first - 0.02

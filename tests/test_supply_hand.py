@@ -15,7 +15,8 @@ SLEEP = ROOT / "benches" / "sleep.sp"
 FREQUENCY = 10e3
 VRET = 0.6
 SETTLED = 0.02  # the benches' entry and wake end 20 mV from the rail
-GATE_DELAY_NS = 0.323  # SLEEP falling to GH through 0.6 V, extracted pswitch at tt_27 (benches/studies/pswitch_edges.md)
+# SLEEP falling to GH through 0.6 V in the extracted pswitch at tt_27 (benches/studies/pswitch_edges.md)
+GATE_DELAY_NS = 0.323
 
 pytestmark = pytest.mark.signoff_figures
 
@@ -113,10 +114,20 @@ def test_vdda_returns_as_an_rc(capacitance, header_ohm):
     assert figures["vdda_up_ns"] / hand == pytest.approx(1, abs=0.25), (figures["vdda_up_ns"], hand)
 
 
+def bisected_first_read(corner):
+    """first_read_ns of one corner in the wake table that make wake committed to doc/arr8x8.md."""
+    text = (ROOT / "doc" / "arr8x8.md").read_text()
+    match = re.search(rf"(?m)^\| {corner} \| [\d.]+ \| ([\d.]+) \|", text)
+    assert match, f"doc/arr8x8.md has no wake table row for {corner}"
+    return float(match[1])
+
+
 def test_first_read_against_hand(capacitance, header_ohm):
-    """The first read after the wake ends no later than VDDA's return plus the 0.9 ns precharge and the 5 ns
-    read window, and no sooner than the precharge and window alone."""
-    figures = deck.signoff_figures("wake", "tt_27", TILE, log="post.log")
+    """make wake's first read at tt_27 is VDDA's return, then the 0.9 ns precharge and the 5 ns read window
+    (the read bench's read time), and the figure signoff judges at the datasheet's wake time is no sooner."""
     tau = header_ohm * capacitance
     hand = GATE_DELAY_NS + tau * math.log((1.2 - VRET) / SETTLED) * 1e9 + 0.9 + 5.0
-    assert 5.9 <= figures["first_read_ns"] <= 2 * hand
+    bisected = bisected_first_read("tt_27")
+    assert bisected / hand == pytest.approx(1, abs=0.1), (bisected, hand)
+    figures = deck.signoff_figures("wake", "tt_27", TILE, log="post.log")
+    assert figures["first_read_ns"] >= bisected

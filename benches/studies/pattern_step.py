@@ -18,8 +18,8 @@ STEP = re.compile(r"(?m)^\.param max_step=(\S+)$")
 FINE = "0.1n"
 CORNERS = ("tt_27",)
 COUNTS = ("bit_errors", "bits_checked", "reads")
-FIGURES = ("vdda_droop_mv", "switch_overlap_ps", "vth_header_mv", "vth_retention_mv", "vret_entry_fc", "entry_ns",
-           "retention_ns")
+FIGURES = ("vdda_droop_mv", "switch_overlap_ps", "vth_header_mv", "vth_retention_mv", "vdda_close_mv",
+           "vret_entry_fc", "entry_ns", "retention_ns")
 LIMIT_PCT = 2.0
 
 
