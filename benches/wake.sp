@@ -17,6 +17,7 @@ wake: first read of arr8x8 after the array supply returns from 0.6 V, from the s
 .param far=0
 .param bisect=0
 .csparam bisect={bisect}
+.csparam datasheet_wake={wake_time}
 
 * TIMELINE
 * The history's read runs from 1.5 ns, its rewrite from 7 ns, and SLEEP rises at 9.5 ns. A run from the DC
@@ -81,8 +82,6 @@ Cdout7 DOUT7 0 5f
 
 * STARTING POINT
 * G8, G9 and N float on leakage in the DC point with SLEEP high, so Newton gets 500 iterations and 10 uV.
-* With the sleep bench's 0.1 mV (benches/sleep.sp) the history run of row 7 at sf_m40 stopped on a timestep
-* too small at GRD of the switch for some wake times.
 .option itl1=500 vntol=1e-5
 .param q_high={vdd - (vdd - 0.6) * dc}
 .nodeset v(xdut.xsw.gh)={vdd * dc} v(xdut.xsw.gr)={vdd * (1 - dc)}
@@ -108,9 +107,10 @@ Cdout7 DOUT7 0 5f
 + v(xdut.xr7c4.q)=0 v(xdut.xr7c4.qb)={q_high} v(xdut.xr7c5.q)={q_high} v(xdut.xr7c5.qb)=0 v(xdut.xr7c6.q)=0 v(xdut.xr7c6.qb)={q_high} v(xdut.xr7c7.q)={q_high} v(xdut.xr7c7.qb)=0
 
 * STEP CONTROL
-* The wait in sleep is quiet, so the step is left to ngspice's truncation-error control, and the PWL corners
-* keep it short at every edge.
-.tran 10p {stop} 0 1n
+* With a 1 ns step the history run of row 7 at sf_m40 stopped on a timestep too small for some wake times,
+* and gear integration moved entry_ns and dout_dc_ns by 15 % against a 20 ps step. The 0.1 ns step stays
+* within 4 % of that reference at sf_m40 (vdda_up_ns, the largest) and costs about 40 % more.
+.tran 10p {stop} 0 0.1n
 
 .control
 set num_threads=1
@@ -119,14 +119,15 @@ set wr_vecnames
 
 * BISECTION
 * make wake sets bisect = 1. A start of the first read then passes when VDDA is back within 20 mV of VDD
-* at the first precharge and all four runs read their row right. The start 20 ns after SLEEP falls must
-* pass; then 0 is tried, and if it fails the start is halved down to 0.1 ns between the two. The four runs
-* below are made at the start found. A run's expected DOUT is the tested row's word: 0x55 on row 0 and 0xAA
-* on row 7 from the DC point, the inverse after the history's rewrite.
+* at the first precharge and all four runs read their row right. The datasheet's wake time is tried first,
+* then 0 if it passes, or 20 ns if it fails, which must pass. The start is then halved down to 0.1 ns
+* between the last start that failed and the first that passed, and the four runs below are made at the
+* start found. A run's expected DOUT is the tested row's word: 0x55 on row 0 and 0xAA on row 7 from the DC
+* point, the inverse after the history's rewrite.
 if bisect = 1
   let low = 0
   let high = 20e-9
-  let trial = high
+  let trial = datasheet_wake
   let phase = 0
   let searching = 1
   while searching = 1
@@ -182,24 +183,35 @@ if bisect = 1
     end
     if phase = 0
       if failed = 1
-        echo wake: the first read fails with a start 20 ns after SLEEP falls
-        quit 1
-      end
-      let phase = 1
-      let trial = low
-    else
-      if phase = 1
-        if failed = 0
-          let high = low
-          let searching = 0
-        else
-          let phase = 2
-        end
+        let low = trial
+        let trial = high
+        let phase = 3
       else
+        let high = trial
+        let trial = 0
+        let phase = 1
+      end
+    else
+      if phase = 3
         if failed = 1
-          let low = trial
+          echo wake: the first read fails with a start 20 ns after SLEEP falls
+          quit 1
+        end
+        let phase = 2
+      else
+        if phase = 1
+          if failed = 0
+            let high = 0
+            let searching = 0
+          else
+            let phase = 2
+          end
         else
-          let high = trial
+          if failed = 1
+            let low = trial
+          else
+            let high = trial
+          end
         end
       end
       if phase = 2
