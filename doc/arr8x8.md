@@ -104,11 +104,105 @@ The energy of a word is about 30 fJ per bit at every corner but the hot fast one
 
 The sizing column reads 688.9 ps at ss_m40 on the committed sizes (the sizes file), 9.2 % slower than the tile, and tests/test_read_tile.py holds the two within 10 %.
 
+### Operating modes
+
+The tile is either active, with VDDA on VDD through the header, or in retention, with VDDA on VRET through the retention switch. The periphery stays on VDD in both. The timing below is what the pattern and wake benches drive, and what the datasheet will state.
+
+| mode | SLEEP | WL, RWL | PRE_N | VDDA |
+|---|---|---|---|---|
+| active | low | one line at a time | low between reads | VDD through the header |
+| entry | rises after the last access | low | high | falls to VRET within the least sleep time |
+| retention | high | low | high | VRET |
+| wake | falls | low until the wake time | high until the wake time | rises to VDD |
+
+| timing | value |
+|---|---|
+| write: DIN held from 0.5 ns before WL rises to 0.5 ns after it falls, WL pulse | 1 ns |
+| read: PRE_N low before the read, then released 0.1 ns before RWL rises | 0.9 ns |
+| read window (RWL width), the read time | 5 ns |
+| last access to SLEEP rising, with PRE_N high | 0.5 ns |
+| least sleep time, SLEEP rising to SLEEP falling | 15 ns |
+| wake time, SLEEP falling (half swing) to the first precharge | 2 ns |
+| first read after a wake, SLEEP falling to the end of its read window | 7.925 ns |
+
+WL, RWL and PRE_N stay inactive while SLEEP is high and until the wake time has passed. The least sleep time covers the entry at every corner (9.19 ns at ss_m40 is the longest, below), and the wake time covers VDDA's return to within 20 mV of VDD at every corner with about twice the margin (the wake table below).
+
+### The pattern test
+
+benches/pattern.sp is typed out by benches/pattern_deck.py from its schedule, and runs on the extracted tile at the six corners of the locked rows pattern_errors and pattern_bits (tt_27, ss_m40, ss_125, ff_125, sf_m40 and fs_125):
+
+- The operating point starts every latch on the inverse of its row's background word, with every RWL high as after a read. The background write then writes all eight rows one at a time, each with its own word, so all 64 bits flip through the header.
+- 16 write and read cycles alternate between rows 0 and 7, each with a new word (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0, 0x96 and 0xFF on row 0, 0xA5, 0x5A, 0xC3, 0x3C, 0x99, 0x66, 0x69 and 0x00 on row 7). Every bit of both rows is written to 0 four times and to 1 four times, and the schedule check refuses a schedule that writes one twice fewer.
+- The last cycles read 0xFF from row 0, then 0x00 from row 7 (a read 0), and row 0 is rewritten to 0x00 without a read. Row 0 therefore enters the sleep after a read 1 and a rewrite, with G9 low, and row 7 after a read 0, with G9 high (RP3).
+- PRE_N goes high and SLEEP rises 0.5 ns later. SLEEP stays high for the least sleep time and 1 us, so VDDA stays within 20 mV of VRET for at least 1 us. The post script refuses a run in which it does not.
+- At the wake time every row is read back, row 0 first.
+
+benches/pattern_post.py rebuilds what each row holds from DIN during each WL pulse, and refuses a run in which two accesses overlap, an access or the precharge falls inside the sleep, or the data end within 1 ns of the last access. It prints:
+
+- bit_errors, every DOUT that is not the stored bit when RWL falls or was not high as RWL rose, over all 24 reads;
+- bits_checked, the cells read after the sleep that were last written before it, each counted once;
+- vdda_droop_mv, the largest drop of VDDA below VDD from WL rising to 0.5 ns after it falls, over every write (each a full-row write);
+- switch_overlap_ps, as the switch bench below computes it, from GH and GR and two lone probe devices of the switches' sizes in the same deck;
+- vret_entry_fc, the net charge into VRET from SLEEP rising until VDDA is within 20 mV of VRET, and vdda_close_mv, VDDA where the retention switch's gate passes its threshold;
+- entry_ns and retention_ns, SLEEP rising to VDDA within 20 mV of VRET, and from there to SLEEP falling.
+
+The bench relaxes its maximum step to 10 ns for the whole deck. benches/studies/pattern_step.md compares it with the 0.1 ns step at tt_27: every count agrees, and every other figure within 1.2 %, for a third of the run time.
+
+In `signoff run signoff/sram11t.toml` on commit 8bac81b every read of the test gave the stored bit and all 64 bits came back after the sleep at all six corners:
+
+| corner | bit_errors | bits_checked | VDDA droop (mV) | overlap (ps) | into VRET on entry (fC) | VDDA at close (mV) | entry (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0 | 64 | 39.04 | 0 | 227.2 | 1199 | 4.98 |
+| ss_m40 | 0 | 64 | 36.60 | 0 | 225.9 | 1209 | 8.55 |
+| ss_125 | 0 | 64 | 37.55 | 0 | 228.6 | 1208 | 6.39 |
+| ff_125 | 0 | 64 | 39.89 | 0 | 221.7 | 1209 | 2.94 |
+| sf_m40 | 0 | 64 | 40.70 | 0 | 227.1 | 1203 | 4.52 |
+| fs_125 | 0 | 64 | 37.47 | 0 | 225.5 | 1199 | 5.08 |
+
+The worst droop is 40.7 mV at sf_m40, inside the 60 mV of our own row vdda_droop. The extracted netlist holds no wire resistance, so the droop is the header's alone, and the tile schematic gave 41 to 46 mV (benches/studies/header_droop.md).
+
+### Sleep entry and exit
+
+**The switches.** benches/switch.sp drives the extracted pswitch alone, loaded with the tile's extracted VDDA capacitance (138.6 fF), through one rising and one falling SLEEP edge. Each switch's threshold is the source-to-gate voltage at which a lone device of its size (one 1 um header finger, the 2 um retention switch) carries 100 nA per square with 0.6 V across it, its gate ramped in the same deck. benches/switch_post.py finds the net on each switch's gates in the netlist that signoff simulated, so a gate moved to another net is judged on the net it sits on. switch_overlap_ps is the longer of the two edges' times with both gates beyond their thresholds, and our own row switch_overlap holds it at 0 ps at every corner. In the same signoff run it is 0 at all 15 corners. The header's gate leaves its threshold 121 to 280 ps before the retention switch's gate reaches its own on entry, and the retention gate leaves 188 to 357 ps before the header's arrives on exit (ff_125 shortest, ss_m40 and ss_27 longest). The planted fault tests/faults/switch_one_node.patch wires the retention switch's gate to GH in the generator and the template alike, so both switches are on while SLEEP is low, and its entry is caught at all 15 corners with 9595 to 9758 ps. The pattern bench reads GH and GR by their labels, so its own switch_overlap_ps would not see that fault, and it does not gate anything.
+
+**Entry.** The retention switch closes with VDDA still at 1.199 to 1.209 V, so the array's charge flows into VRET: 221.7 to 228.6 fC at the six corners. This is inherent in a switched retention rail and harmless to a regulator that can sink it, so the datasheet states it for the system's decoupling rather than a row holding it. The extraction's own VDDA capacitance (138.6 fF) explains only a third of it (80.2 fC at tt_27). A small-signal run of the sleeping tile driven from VRET at 10 kHz (the deck of tests/test_supply_hand.py, run by hand on the extraction of 8bac81b) gives 434.8 fF at tt_27, the devices on VDDA and the storage nodes that follow it included. Times VDDA's fall from 1199 mV to VRET + 20 mV that is 251.7 fC, 11 % above the bench's 227.2 fC because the junctions are larger at 0.6 V than on average over the fall. tests/test_supply_hand.py holds the bench within 20 % of that figure and the wire capacitance under half of the whole. VDDA reaches VRET + 20 mV 2.9 to 8.5 ns after SLEEP rises (pattern bench) and 2.9 to 9.2 ns in the wake bench, within the 15 ns least sleep time.
+
+**Exit.** benches/wake.sp ends each of four runs with one first read after SLEEP falls: row 0 and row 7, each from two starts. One is the DC point with SLEEP high, the data set by .ic on Q and QB alone, so that G8, G9 and N take their leakage balance (case S2). The other is the history read, rewrite to the inverse without a read, and a sleep of the least sleep time (RP3), after which G9 of the cells that now hold 0 is still low from the read 1. Row 0 starts on 0x55 and row 7 on 0xAA, so every run tests four 0s and four 1s. The first read is a 0.9 ns precharge from the wake time, then RWL for the 5 ns read window. benches/wake_post.py prints:
+
+- first_read_ns, SLEEP falling to the end of the first read's window, when all four runs read their row right and every first precharge comes after VDDA is within 20 mV of VDD, and otherwise 26 ns, the end of `make wake`'s range;
+- wake_errors and early_accesses, the wrong bits and the runs that precharged too soon;
+- entry_ns, SLEEP rising to VDDA within 20 mV of VRET in the history runs, which must come before SLEEP falls;
+- vdda_up_ns, SLEEP falling to VDDA within 20 mV of VDD;
+- dout_dc_ns and dout_history_ns, RWL rising to the slowest DOUT fall of each start.
+
+In CI the bench runs once at the datasheet's wake time, so first_read_ns is 7.925 ns at every corner when it passes, an upper bound on the true figure. The bench keeps the 0.1 ns step. With a 1 ns step, the history run of row 7 at sf_m40 stopped on a timestep too small for some wake times, and gear integration moved entry_ns and dout_dc_ns by 15 % against a 20 ps step. The 0.1 ns step is within 4 % of the 20 ps step at sf_m40.
+
 ### The wake time
 
 `make wake` bisects the wake bench's first read at every corner. A start passes when VDDA is back within 20 mV of VDD at the first precharge and all four runs read their row right.
 
 <!-- wake table: typed out by make wake (benches/studies/wake_bisect.py) -->
+
+| corner | earliest first precharge (ns) | first_read_ns | entry_ns | VDDA within 20 mV of VDD (ns) | RWL to DOUT, DC point (ns) | RWL to DOUT, history (ns) |
+|---|---|---|---|---|---|---|
+| tt_m40 | 0.75 | 6.67 | 5.45 | 0.75 | 0.78 | 0.87 |
+| tt_27 | 0.81 | 6.74 | 4.96 | 0.81 | 0.55 | 0.64 |
+| tt_125 | 0.88 | 6.80 | 4.32 | 0.85 | 0.39 | 0.47 |
+| ss_m40 | 0.94 | 6.86 | 9.43 | 0.93 | 1.78 | 1.98 |
+| ss_27 | 1.00 | 6.92 | 7.84 | 0.97 | 1.04 | 1.19 |
+| ss_125 | 1.06 | 6.99 | 6.22 | 1.02 | 0.63 | 0.75 |
+| ff_m40 | 0.62 | 6.55 | 3.59 | 0.60 | 0.43 | 0.49 |
+| ff_27 | 0.62 | 6.55 | 3.40 | 0.62 | 0.34 | 0.40 |
+| ff_125 | 0.69 | 6.61 | 3.08 | 0.66 | 0.28 | 0.34 |
+| sf_m40 | 0.75 | 6.67 | 4.49 | 0.73 | 1.08 | 1.21 |
+| sf_27 | 0.75 | 6.67 | 4.18 | 0.75 | 0.69 | 0.80 |
+| sf_125 | 0.81 | 6.74 | 3.74 | 0.80 | 0.47 | 0.56 |
+| fs_m40 | 0.88 | 6.80 | 6.89 | 0.81 | 0.59 | 0.66 |
+| fs_27 | 0.88 | 6.80 | 6.04 | 0.85 | 0.45 | 0.52 |
+| fs_125 | 0.94 | 6.86 | 5.03 | 0.89 | 0.35 | 0.42 |
+
+Made by `make wake` on 9c3597a, 2026-12-26, 15 corners in 8 min with 8 runs at a time.
+
 <!-- end of wake table -->
 
 ## core8x8
