@@ -2,12 +2,16 @@
 import json
 import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 import deck
 from blemra.checks import pex_compare
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "studies"))
+import wake_bisect  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TILE = ROOT / "build" / "arr8x8.gds"
@@ -117,7 +121,9 @@ def test_vdda_returns_as_an_rc(capacitance, header_ohm):
 def bisected_first_read(corner):
     """first_read_ns of one corner in the wake table that make wake committed to doc/arr8x8.md."""
     text = (ROOT / "doc" / "arr8x8.md").read_text()
-    match = re.search(rf"(?m)^\| {corner} \| [\d.]+ \| ([\d.]+) \|", text)
+    begin, end = text.find(wake_bisect.BEGIN), text.find(wake_bisect.END)
+    assert 0 <= begin < end, "doc/arr8x8.md has no wake table"
+    match = re.search(rf"(?m)^\| {corner} \| [\d.]+ \| ([\d.]+) \|", text[begin:end])
     assert match, f"doc/arr8x8.md has no wake table row for {corner}"
     return float(match[1])
 
