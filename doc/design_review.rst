@@ -11,16 +11,18 @@ that precedes a read.
 
 The project holds the cell11t schematic and layout, the 8x8 cell core
 core8x8 drawn by the Tiler, the tile arr8x8 with its column periphery and
-supply switch, the cell and tile benches and signoff/sram11t.toml with six
+supply switch, the cell and tile benches and signoff/sram11t.toml with seven
 planted faults: Q shorted to N
 in the layout (entries lvs, spec:read_snm and spec:read_snm_ratio), gates
 grown until their source and drain contacts stand closer to poly than Cnt.f
 (the drc item cell11t/Cnt.f), the pull-up pair four times wider
 (spec:write_margin), a VSS rail of the core cut off from all metal
 (lvs), the retention switch driven with the wrong sense (spec:sleep_offset
-and spec:sleep_data) and the header tied on (spec:sleep_vret and
-spec:sleep_offset). Every cell-level row of
-the specification is met on the extracted cell. Every other part is listed in signoff/pending under
+and spec:sleep_data), the header tied on (spec:sleep_vret and
+spec:sleep_offset) and both switches driven from one node
+(spec:switch_overlap). Every cell-level row of
+the specification is met on the extracted cell, and every row of the tile,
+the pattern rows included, on the extracted tile. Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
 ``sram11t:spec:ROW`` are specification rows, and ``blemra:ITEM`` keys are the
 project's own items.
@@ -123,8 +125,9 @@ These are the findings DR1 to DR10 of the design review.
        The sizing column (benches/column.sp) has the same periphery, and a
        test holds its sizes equal to colper's. The tile's read bench judges
        DOUT against the written bit in 32 reads at every corner, and none
-       differs in ``signoff run signoff/sram11t.toml``. The pattern bench is
-       not built yet (``sram11t:spec:pattern_errors``).
+       differs in ``signoff run signoff/sram11t.toml``. The pattern bench
+       judges every DOUT of its 24 reads at six corners, and in the
+       clean-clone CI run of 6b134fb none differs (pattern_errors).
    * - DR5
      - medium
      - A write bench that only pulls Q down misses a weak write on the other
@@ -274,10 +277,11 @@ The second review of the plan raised three further cases.
        floating near 1.2 V in sleep. The data lives on stored charge for the
        short sleep interval of a bench, so the pattern and wake benches
        still pass.
-     - fixed for the DC point; the pattern and wake benches are not built
+     - fixed
      - A DC operating point of the tile with SLEEP high at every corner must
-       put VDDA within 20 mV of VRET. The sleep intervals of the pattern and
-       wake benches start from that settled state.
+       put VDDA within 20 mV of VRET. The wake bench starts one of its two
+       starts from that settled state. The pattern test's short sleep
+       follows an access history instead (RP3).
      - benches/sleep.sp finds the DC point of the extracted arr8x8 with
        SLEEP high and a stored checkerboard at all 15 corners. Our own rows
        hold VDDA within 20 mV of VRET (sleep_offset), every latch on its
@@ -292,9 +296,11 @@ The second review of the plan raised three further cases.
        sleep_data with up to 48 latches lost at 14 corners.
        benches/studies/sleep_convergence.md shows the bench's present
        convergence settings giving the figures of the old ones at tt_27,
-       ss_m40 and ff_125. The pattern and wake benches, whose sleep must
-       start from this state, are not built yet
-       (``sram11t:spec:pattern_errors``, ``blemra:stretch:wake_read``).
+       ss_m40 and ff_125. benches/wake.sp takes its DC start with SLEEP
+       high and the data set by .ic on Q and QB alone, and reads rows 0
+       and 7 first after the wake. In the clean-clone CI run of 6b134fb
+       every one of those reads is right at all 15 corners (doc/arr8x8.md,
+       Sleep entry and exit).
    * - S3
      - low
      - The leakage row sets every terminal to 0.6 V. In the sleeping tile,
@@ -421,6 +427,85 @@ R3 and R4 with the read bench of the tile.
        and lvs on all fourteen sets. It now draws core8x8 at each set as
        well, and after the tie contacts moved for core8x8 all fourteen sets
        passed drc and lvs on both cells. The study is not part of CI.
+
+Review of the retention plan
+----------------------------
+
+The review of the retention plan raised RP1 to RP4 against the plan of the
+pattern and wake benches. They were fixed in the plan before the benches
+were built, and the benches follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - RP1
+     - high
+     - The plan held the charge that flows into VRET on either SLEEP edge
+       to 1 % of the VDDA charge. On entry VDDA is still near 1.2 V when
+       the retention switch closes, so the array's own charge flows into
+       VRET, 92 times that limit at tt_27. The row measured an inherent
+       charge return, not the break-before-make it was meant to guard.
+     - The row on charge is dropped. switch_overlap_ps, the time on either
+       SLEEP edge with both switches' gates beyond their thresholds (each
+       from a lone device of that switch's size in the same deck), is held
+       at 0 ps by our own row switch_overlap, and a planted fault drives
+       both switches from one node. vret_entry_fc is printed for the
+       datasheet.
+     - benches/switch.sp on the extracted pswitch with the tile's
+       extracted VDDA capacitance, in the clean-clone CI run of 6b134fb:
+       0 ps at all 15 corners, with 121 to 280
+       ps between the switches on entry and 188 to 357 ps on exit.
+       tests/faults/switch_one_node.patch wires the retention switch's
+       gate to GH, and its entry is caught at all 15 corners with 9595 to
+       9758 ps. The pattern bench prints vret_entry_fc, 221.7 to 228.6 fC
+       at its six corners, and tests/test_supply_hand.py holds it within
+       20 % of a small-signal run's whole VDDA capacitance times VDDA's
+       fall (doc/arr8x8.md, Sleep entry and exit).
+   * - RP2
+     - high
+     - The array benches overran CI on 2 cores. A wake bisection to 0.1 ns
+       at 15 corners would cost 95 core-minutes, and the tile simulates at
+       0.33 to 0.44 core-seconds per ns.
+     - CI runs the wake bench's short form, each tested read once at the
+       datasheet's wake time, and ``make wake`` bisects outside CI. The
+       pattern and leak benches relax their maximum step, each shown equal
+       to the 0.1 ns step at tt_27 by a committed study.
+     - ``make wake`` wrote its table to doc/arr8x8.md, 15 corners in 8
+       minutes on 8 cores, and tests/test_wake.py holds the datasheet's
+       2 ns wake time to at least the table's start at every corner.
+       benches/studies/pattern_step.md (every count equal, every other
+       figure within 1.2 %) and benches/studies/leak_step.md. The wake
+       bench keeps the 0.1 ns step (doc/arr8x8.md). The stage times are in
+       the closing note of the change that added the benches.
+   * - RP3
+     - medium
+     - The slowest first read after a wake is a read 0 after a read 1, a
+       rewrite to 0 without a read and a sleep, because G9 stays below
+       ground through a short sleep at cold corners. Neither planned bench
+       ran that history, so the datasheet's wake time would have been
+       optimistic.
+     - The wake bench runs both starts, the DC point and that history, and
+       reports the worse. The pattern test puts that history on row 0 and a
+       read 0 on row 7 before its sleep.
+     - benches/wake.sp at all 15 corners, and benches/pattern.sp at its six.
+       In the wake table of ``make wake`` the history's slowest DOUT comes
+       later than the DC point's at every corner (1.98 against 1.78 ns at
+       ss_m40), but VDDA's return, not the read, sets the earliest start.
+   * - RP4
+     - medium
+     - RWL to DOUT depends on the cell's last read, which no Liberty pin can
+       state, so a table built on one history misses a re-simulation on
+       another by up to a factor of 2.
+     - The arc is characterised on the slowest history, and the models
+       configuration builds that history before the read.
+     - Not built. The Liberty view waits for ``blemra views``
+       (``blemra:views`` in signoff/pending names this history).
 
 Review of the area and sleep plan
 ---------------------------------

@@ -39,7 +39,7 @@ signoff finds no DRC violation in arr8x8 without its density rules (the tile's f
 
 ### The supply switch in the tile
 
-The header's eight 1 um fingers are sized for a full-row write and for the wake. On the tile schematic, a write that flips all eight bits of a row drops VDDA by 41 to 46 mV at seven corners, inside the 60 mV that the pattern bench's own row will allow, and VDDA is back within 20 mV of VDD 0.39 to 0.64 ns after SLEEP falls (benches/studies/header_droop.md). The 2 um retention switch pulls VDDA down to VRET within 20 mV 2.0 to 5.8 ns after SLEEP rises there. In the extracted pswitch the header's gate rises 192 to 299 ps before the retention switch's gate falls, and the retention gate rises 213 to 325 ps before the header's falls (benches/studies/pswitch_edges.md).
+The header's eight 1 um fingers are sized for a full-row write and for the wake. On the tile schematic, a write that flips all eight bits of a row drops VDDA by 41 to 46 mV at seven corners, inside the 60 mV of our own row vdda_droop (37 to 41 mV on the extracted tile, below), and VDDA is back within 20 mV of VDD 0.39 to 0.64 ns after SLEEP falls (benches/studies/header_droop.md). The 2 um retention switch pulls VDDA down to VRET within 20 mV 2.0 to 5.8 ns after SLEEP rises there. In the extracted pswitch the header's gate rises 192 to 299 ps before the retention switch's gate falls, and the retention gate rises 213 to 325 ps before the header's falls (benches/studies/pswitch_edges.md).
 
 ### The sleep point
 
@@ -125,7 +125,7 @@ The tile is either active, with VDDA on VDD through the header, or in retention,
 | wake time, SLEEP falling (half swing) to the first precharge | 2 ns |
 | first read after a wake, SLEEP falling to the end of its read window | 7.925 ns |
 
-WL, RWL and PRE_N stay inactive while SLEEP is high and until the wake time has passed. The least sleep time covers the entry at every corner (9.19 ns at ss_m40 is the longest, below), and the wake time covers VDDA's return to within 20 mV of VDD at every corner with about twice the margin (the wake table below).
+WL, RWL and PRE_N stay inactive while SLEEP is high and until the wake time has passed. The least sleep time covers the entry at every corner (9.43 ns at ss_m40 is the longest, below), and the wake time covers VDDA's return to within 20 mV of VDD at every corner with about twice the margin (the wake table below).
 
 ### The pattern test
 
@@ -148,7 +148,7 @@ benches/pattern_post.py rebuilds what each row holds from DIN during each WL pul
 
 The bench relaxes its maximum step to 10 ns for the whole deck. benches/studies/pattern_step.md compares it with the 0.1 ns step at tt_27: every count agrees, and every other figure within 1.2 %, for a third of the run time.
 
-In `signoff run signoff/sram11t.toml` on commit 8bac81b every read of the test gave the stored bit and all 64 bits came back after the sleep at all six corners:
+In `signoff run signoff/sram11t.toml` in the clean-clone CI run of 6b134fb every read of the test gave the stored bit and all 64 bits came back after the sleep at all six corners:
 
 | corner | bit_errors | bits_checked | VDDA droop (mV) | overlap (ps) | into VRET on entry (fC) | VDDA at close (mV) | entry (ns) |
 |---|---|---|---|---|---|---|---|
@@ -163,9 +163,9 @@ The worst droop is 40.7 mV at sf_m40, inside the 60 mV of our own row vdda_droop
 
 ### Sleep entry and exit
 
-**The switches.** benches/switch.sp drives the extracted pswitch alone, loaded with the tile's extracted VDDA capacitance (138.6 fF), through one rising and one falling SLEEP edge. Each switch's threshold is the source-to-gate voltage at which a lone device of its size (one 1 um header finger, the 2 um retention switch) carries 100 nA per square with 0.6 V across it, its gate ramped in the same deck. benches/switch_post.py finds the net on each switch's gates in the netlist that signoff simulated, so a gate moved to another net is judged on the net it sits on. switch_overlap_ps is the longer of the two edges' times with both gates beyond their thresholds, and our own row switch_overlap holds it at 0 ps at every corner. In the same signoff run it is 0 at all 15 corners. The header's gate leaves its threshold 121 to 280 ps before the retention switch's gate reaches its own on entry, and the retention gate leaves 188 to 357 ps before the header's arrives on exit (ff_125 shortest, ss_m40 and ss_27 longest). The planted fault tests/faults/switch_one_node.patch wires the retention switch's gate to GH in the generator and the template alike, so both switches are on while SLEEP is low, and its entry is caught at all 15 corners with 9595 to 9758 ps. The pattern bench reads GH and GR by their labels, so its own switch_overlap_ps would not see that fault, and it does not gate anything.
+**The switches.** benches/switch.sp drives the extracted pswitch alone, loaded with the tile's extracted VDDA capacitance (138.6 fF), through one rising and one falling SLEEP edge. Each switch's threshold is the source-to-gate voltage at which a lone device of its size (one 1 um header finger, the 2 um retention switch) carries 100 nA per square with 0.6 V across it, its gate ramped in the same deck. benches/switch_post.py finds the net on each switch's gates in the netlist that signoff simulated, so a gate moved to another net is judged on the net it sits on. switch_overlap_ps is the longer of the two edges' times with both gates beyond their thresholds, and our own row switch_overlap holds it at 0 ps at every corner. In the clean-clone CI run of 6b134fb it is 0 at all 15 corners. The header's gate leaves its threshold 121 to 280 ps before the retention switch's gate reaches its own on entry, and the retention gate leaves 188 to 357 ps before the header's arrives on exit (ff_125 shortest, ss_m40 and ss_27 longest). The planted fault tests/faults/switch_one_node.patch wires the retention switch's gate to GH in the generator and the template alike, so both switches are on while SLEEP is low, and its entry is caught at all 15 corners with 9595 to 9758 ps. The pattern bench reads GH and GR by their labels, so its own switch_overlap_ps would not see that fault, and it does not gate anything.
 
-**Entry.** The retention switch closes with VDDA still at 1.199 to 1.209 V, so the array's charge flows into VRET: 221.7 to 228.6 fC at the six corners. This is inherent in a switched retention rail and harmless to a regulator that can sink it, so the datasheet states it for the system's decoupling rather than a row holding it. The extraction's own VDDA capacitance (138.6 fF) explains only a third of it (80.2 fC at tt_27). A small-signal run of the sleeping tile driven from VRET at 10 kHz (the deck of tests/test_supply_hand.py, run by hand on the extraction of 8bac81b) gives 434.8 fF at tt_27, the devices on VDDA and the storage nodes that follow it included. Times VDDA's fall from 1199 mV to VRET + 20 mV that is 251.7 fC, 11 % above the bench's 227.2 fC because the junctions are larger at 0.6 V than on average over the fall. tests/test_supply_hand.py holds the bench within 20 % of that figure and the wire capacitance under half of the whole. VDDA reaches VRET + 20 mV 2.9 to 8.5 ns after SLEEP rises (pattern bench) and 2.9 to 9.2 ns in the wake bench, within the 15 ns least sleep time.
+**Entry.** The retention switch closes with VDDA still at 1.199 to 1.209 V, so the array's charge flows into VRET: 221.7 to 228.6 fC at the six corners. This is inherent in a switched retention rail and harmless to a regulator that can sink it, so the datasheet states it for the system's decoupling rather than a row holding it. The extraction's own VDDA capacitance (138.6 fF) explains only a third of it (80.2 fC at tt_27). A small-signal run of the sleeping tile driven from VRET at 10 kHz (the deck that tests/test_supply_hand.py builds, run outside the test on the extraction of the layouts of this change, which are those of c1d655c) gives 434.8 fF at tt_27, the devices on VDDA and the storage nodes that follow it included. Times VDDA's fall from 1199 mV to VRET + 20 mV that is 251.7 fC, 11 % above the bench's 227.2 fC because the junctions are larger at 0.6 V than on average over the fall. tests/test_supply_hand.py holds the bench within 20 % of that figure and the wire capacitance under half of the whole. VDDA reaches VRET + 20 mV 2.9 to 8.5 ns after SLEEP rises in the pattern bench and 3.1 to 9.4 ns in the wake bench's history runs, within the 15 ns least sleep time.
 
 **Exit.** benches/wake.sp ends each of four runs with one first read after SLEEP falls: row 0 and row 7, each from two starts. One is the DC point with SLEEP high, the data set by .ic on Q and QB alone, so that G8, G9 and N take their leakage balance (case S2). The other is the history read, rewrite to the inverse without a read, and a sleep of the least sleep time (RP3), after which G9 of the cells that now hold 0 is still low from the read 1. Row 0 starts on 0x55 and row 7 on 0xAA, so every run tests four 0s and four 1s. The first read is a 0.9 ns precharge from the wake time, then RWL for the 5 ns read window. benches/wake_post.py prints:
 
@@ -175,11 +175,25 @@ The worst droop is 40.7 mV at sf_m40, inside the 60 mV of our own row vdda_droop
 - vdda_up_ns, SLEEP falling to VDDA within 20 mV of VDD;
 - dout_dc_ns and dout_history_ns, RWL rising to the slowest DOUT fall of each start.
 
-In CI the bench runs once at the datasheet's wake time, so first_read_ns is 7.925 ns at every corner when it passes, an upper bound on the true figure. The bench keeps the 0.1 ns step. With a 1 ns step, the history run of row 7 at sf_m40 stopped on a timestep too small for some wake times, and gear integration moved entry_ns and dout_dc_ns by 15 % against a 20 ps step. The 0.1 ns step is within 4 % of the 20 ps step at sf_m40.
+In CI the bench runs once at the datasheet's wake time, so first_read_ns is 7.925 ns at every corner when it passes, an upper bound on the true figure. In the clean-clone CI run of 6b134fb every run read its row right at all 15 corners, no first precharge came before VDDA was back, and wake_read (at most 20 ns, a stretch row) read 7.925 ns:
+
+| corner | entry (ns) | VDDA back (ns) | RWL to DOUT, DC point (ns) | RWL to DOUT, history (ns) |
+|---|---|---|---|---|
+| tt_27 | 4.96 | 0.81 | 0.55 | 0.64 |
+| tt_m40 | 5.46 | 0.75 | 0.78 | 0.87 |
+| ss_m40 | 9.43 | 0.93 | 1.78 | 1.98 |
+| ss_27 | 7.84 | 0.98 | 1.04 | 1.19 |
+| ss_125 | 6.22 | 1.02 | 0.63 | 0.75 |
+| sf_m40 | 4.49 | 0.73 | 1.08 | 1.21 |
+| fs_m40 | 6.89 | 0.81 | 0.59 | 0.66 |
+| ff_m40 | 3.59 | 0.60 | 0.43 | 0.49 |
+| ff_125 | 3.08 | 0.66 | 0.28 | 0.34 |
+
+The other six corners lie inside these. The history's DOUT comes later than the DC point's at every corner, as RP3 expects, and the slowest, 1.98 ns at ss_m40, leaves 3 ns of the read window. VDDA's return is about 0.8 ns: the header's gate falls 0.32 ns after SLEEP (benches/studies/pswitch_edges.md), then the eight fingers (312 Ohm together at 0.3 V across them, tt_27) charge the 434.8 fF of VDDA with a time constant of 136 ps, which reaches 20 mV of VDD after 0.46 ns more, 0.78 ns in all against the bench's 0.81 ns. tests/test_supply_hand.py holds that estimate within 25 %. The bench keeps the 0.1 ns step. With a 1 ns step, the history run of row 7 at sf_m40 stopped on a timestep too small for some wake times, and gear integration moved entry_ns and dout_dc_ns by 15 % against a 20 ps step. The 0.1 ns step is within 4 % of the 20 ps step at sf_m40.
 
 ### The wake time
 
-`make wake` bisects the wake bench's first read at every corner. A start passes when VDDA is back within 20 mV of VDD at the first precharge and all four runs read their row right.
+`make wake` bisects the wake bench's first read at every corner. A start passes when VDDA is back within 20 mV of VDD at the first precharge and all four runs read their row right. At every corner the reads were right at every start tried, so VDDA's return sets the earliest start, 0.62 to 1.06 ns after SLEEP falls, and the true first read ends 6.55 to 6.99 ns after it (ss_125 the latest). The datasheet's 2 ns wake time lies above every start, and tests/test_wake.py holds it there. At tt_27 the first read is VDDA's return by the estimate above (0.78 ns), the 0.9 ns precharge and the 5 ns window, 6.68 ns against the table's 6.74 ns, and tests/test_supply_hand.py holds the two within 10 %.
 
 <!-- wake table: typed out by make wake (benches/studies/wake_bisect.py) -->
 
