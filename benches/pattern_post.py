@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from read_post import ReadError, at, crossings, pulses
+from read_post import ReadError, at, crossings, din, dout, pulses
 from switch_post import SwitchError, beyond, margins, overlap, threshold
 from wrdata import WrdataError, read_columns, run_folder
 
@@ -31,14 +31,6 @@ def wl(row):
 
 def rwl(row):
     return f"v(rwl{row})"
-
-
-def din(column):
-    return f"v(din{column})"
-
-
-def dout(column):
-    return f"v(dout{column})"
 
 
 SIGNALS = ["v(sleep)", "v(pre_n)", "v(vdd)", "v(vret)", "v(probe_g)", "vdda", "gh", "gr", "ivret", "probe_h",

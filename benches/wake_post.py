@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from read_post import ReadError, at, crossings, pulses
+from read_post import ReadError, at, crossings, din, dout, pulses
 from wrdata import WrdataError, read_columns, run_folder
 
 RUNS = {"dc_row0": "wake_1_0.dat", "dc_row7": "wake_1_1.dat", "history_row0": "wake_0_0.dat",
@@ -17,14 +17,6 @@ RANGE_END_NS = 26.0  # a first read starting 20 ns after SLEEP falls, the end of
 
 class WakeError(Exception):
     pass
-
-
-def din(column):
-    return f"v(din{column})"
-
-
-def dout(column):
-    return f"v(dout{column})"
 
 
 def stored(row, column):
