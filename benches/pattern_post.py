@@ -65,7 +65,7 @@ def highs(data, name, supply):
 def sleeps(data, supply):
     found = highs(data, "v(sleep)", supply)
     if data["v(sleep)"][0] > supply / 2:
-        raise PatternError("SLEEP is high at the start: the pattern test starts awake")
+        raise PatternError("SLEEP is high at the start, and the pattern test must start awake")
     if not found:
         raise PatternError("SLEEP never rises: the pattern test has no retention interval")
     return found
