@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from read_post import ReadError, at, crossings, din, dout, pulses
-from switch_post import SwitchError, beyond, margins, overlap, threshold
+from switch_post import SwitchError, beyond, gate_waves, margins, overlap, statements, switch_gates, threshold
 from wrdata import WrdataError, read_columns, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
 DATA_FILE = "pattern.dat"
+NETLIST_FILE = "cells.spice"  # the netlist that signoff simulated, in the run folder
+TILE_PREFIX = "xsw_"  # pswitch's nets in the flat extraction of the tile
 ROWS = 8
 COLUMNS = 8
 MIN_POINTS = 10
@@ -186,7 +188,16 @@ def entry_charge(data, supply, start, settled):
     return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments)))
 
 
-def switch_overlap(data, supply):
+def tile_gates(path):
+    """The nets on the two switches' gates in the netlist that the run simulated, named as the deck records
+    them (gh, gr): inside pswitch where the tile keeps it as a subcircuit, else in the flat tile."""
+    if any(line.lower().split()[:2] == [".subckt", "pswitch"] for line in statements(path)):
+        return switch_gates(path)
+    found = switch_gates(path, "arr8x8", ("VDD", "VRET", "vdda"))
+    return {switch: net[len(TILE_PREFIX):] if net.startswith(TILE_PREFIX) else net for switch, net in found.items()}
+
+
+def switch_overlap(data, supply, gates):
     """The largest overlap of the two switches over the SLEEP edges, both thresholds, and VDDA at the moment
     the retention switch's gate passes its threshold after SLEEP rises."""
     sizes = json.loads(PERIPHERY.read_text())
@@ -194,7 +205,8 @@ def switch_overlap(data, supply):
     time, gate, source = data["time"], data["v(probe_g)"], data["v(vdd)"]
     vth_header = threshold(gate, source, data["probe_h"], sizes["pswitch"]["HEADER"], length)
     vth_retention = threshold(gate, source, data["probe_r"], sizes["pswitch"]["RETENTION"], length)
-    waves = (data["gh"], data["gr"], data["v(vdd)"], data["vdda"], data["v(vret)"], vth_header, vth_retention)
+    header, retention = gate_waves(data, gates)
+    waves = (header, retention, data["v(vdd)"], data["vdda"], data["v(vret)"], vth_header, vth_retention)
     edges = overlap(time, data["v(sleep)"], *waves, supply)
     _, retention = margins(*waves)
     start, end = sleeps(data, supply)[-1]
@@ -207,7 +219,7 @@ def switch_overlap(data, supply):
 
 # FIGURES
 
-def figures(data, supply):
+def figures(data, supply, gates):
     results = judge(data, supply)
     checked = retained(results, data, supply)
     times = asleep(data, supply)
@@ -215,7 +227,7 @@ def figures(data, supply):
         if end - settled < RETENTION_S:
             raise PatternError(f"VDDA stays at VRET for {(end - settled) * 1e9:.1f} ns, under the "
                                f"{RETENTION_S * 1e9:.0f} ns retention interval")
-    worst_overlap, vth_header, vth_retention, close = switch_overlap(data, supply)
+    worst_overlap, vth_header, vth_retention, close = switch_overlap(data, supply, gates)
     lines = {"bit_errors": sum(entry["error"] for entry in results),
              "reads": len({(entry["row"], entry["start"]) for entry in results}),
              "bits_checked": len(checked),
@@ -236,7 +248,7 @@ def main():
     try:
         folder, supply = run_folder()
         data = read_table(os.path.join(folder, DATA_FILE))
-        lines, messages = figures(data, supply)
+        lines, messages = figures(data, supply, tile_gates(os.path.join(folder, NETLIST_FILE)))
     except (WrdataError, PatternError, ReadError, SwitchError) as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 1

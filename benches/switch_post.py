@@ -50,9 +50,10 @@ def statements(path):
     return joined
 
 
-def switch_gates(path, cell=CELL):
+def switch_gates(path, cell=CELL, supplies=None):
     """The net on the gates of the header's fingers and the net on the retention switch's gate, in the cell's
-    subcircuit. The ports are taken by position (SLEEP VDD VRET VDDA VSS), so any spelling of them serves.
+    subcircuit. The supplies (VDD, VRET, VDDA) are the nets named, or else pswitch's ports taken by position
+    (SLEEP VDD VRET VDDA VSS), so any spelling of them serves.
 
     A net's name on the layout may outlive its wiring, so the gates are found from the devices that the
     simulation ran and not from the labels GH and GR.
@@ -62,10 +63,13 @@ def switch_gates(path, cell=CELL):
                   if line.lower().split()[:2] == [".subckt", cell]), None)
     if start is None:
         raise SwitchError(f"{path}: no subcircuit {cell}")
-    ports = [port.lower() for port in lines[start].split()[2:]]
-    if len(ports) != 5:
-        raise SwitchError(f"{path}: {cell} has {len(ports)} ports, not SLEEP VDD VRET VDDA VSS")
-    _, vdd, vret, vdda, _ = ports
+    if supplies:
+        vdd, vret, vdda = (net.lower() for net in supplies)
+    else:
+        ports = [port.lower() for port in lines[start].split()[2:]]
+        if len(ports) != 5:
+            raise SwitchError(f"{path}: {cell} has {len(ports)} ports, not SLEEP VDD VRET VDDA VSS")
+        _, vdd, vret, vdda, _ = ports
 
     gates = {"header": set(), "retention": set()}
     for line in lines[start + 1:]:

@@ -126,17 +126,29 @@ def run(steps=None, droops=None, overlap_s=0.0, wrong=(), retention=None):
     return data
 
 
-def figures(data):
-    lines, _ = pattern_post.figures(data, SUPPLY)
+LABELLED = {"header": "gh", "retention": "gr"}
+TILE = """* a stand-in for the flat extraction of arr8x8: the switch's two kinds of device
+.subckt arr8x8 SLEEP VDD VRET VSS
+X1 vdda xsw_gh VDD VDD sg13_lv_pmos w=1u l=0.13u
+X2 vdda xsw_gh VDD VDD sg13_lv_pmos w=1u l=0.13u
+X3 vdda RETENTION_GATE VRET vdda sg13_lv_pmos w=2u l=0.13u
+X4 xr0c0_qb xr0c0_q vdda vdda sg13_lv_pmos w=0.33u l=0.13u
+.ends arr8x8
+"""
+
+
+def figures(data, gates=LABELLED):
+    lines, _ = pattern_post.figures(data, SUPPLY, gates)
     return lines
 
 
-def write_table(folder, data, drop=None):
+def write_table(folder, data, drop=None, retention_gate="xsw_gr"):
     names = pattern_post.names()
     if drop:
         names.remove(drop)
     table = np.column_stack([data[name] for name in names])
     np.savetxt(Path(folder) / "pattern.dat", table, header=" ".join(names), comments="")
+    (Path(folder) / "cells.spice").write_text(TILE.replace("RETENTION_GATE", retention_gate))
 
 
 def post(folder):
@@ -254,6 +266,43 @@ def test_post_prints_the_figures(tmp_path, clean):
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "bits_checked = 64" in done.stdout
+
+
+def test_gates_are_read_from_the_simulated_netlist(tmp_path):
+    assert pattern_post.tile_gates(write_gates(tmp_path, "xsw_gr")) == LABELLED
+    assert pattern_post.tile_gates(write_gates(tmp_path, "xsw_gh")) == {"header": "gh", "retention": "gh"}
+
+
+def write_gates(folder, retention_gate):
+    path = Path(folder) / "cells.spice"
+    path.write_text(TILE.replace("RETENTION_GATE", retention_gate))
+    return path
+
+
+def test_retention_gate_on_gh_shows_the_overlap(tmp_path, clean):
+    """With the retention switch's gate on GH, as in tests/faults/switch_one_node.patch, both switches are on
+    for the whole time before the sleep."""
+    write_table(tmp_path, clean, retention_gate="xsw_gh")
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    overlap = float(next(line.split()[-1] for line in done.stdout.splitlines()
+                         if line.startswith("switch_overlap_ps")))
+    assert overlap > 100e3
+
+
+def test_gate_on_a_net_not_recorded_fails(tmp_path, clean):
+    write_table(tmp_path, clean, retention_gate="xsw_gr1")
+    done = post(tmp_path)
+    assert done.returncode == 1
+    assert "does not record" in done.stderr
+
+
+def test_missing_netlist_fails(tmp_path, clean):
+    write_table(tmp_path, clean)
+    (tmp_path / "cells.spice").unlink()
+    done = post(tmp_path)
+    assert done.returncode == 1
+    assert "cells.spice" in done.stderr
 
 
 def test_missing_file(tmp_path):

@@ -163,7 +163,7 @@ The worst droop is 40.7 mV at sf_m40, inside the 60 mV of our own row vdda_droop
 
 ### Sleep entry and exit
 
-**The switches.** benches/switch.sp drives the extracted pswitch alone, loaded with the tile's extracted VDDA capacitance (138.6 fF), through one rising and one falling SLEEP edge. Each switch's threshold is the source-to-gate voltage at which a lone device of its size (one 1 um header finger, the 2 um retention switch) carries 100 nA per square with 0.6 V across it, its gate ramped in the same deck. benches/switch_post.py finds the net on each switch's gates in the netlist that signoff simulated, so a gate moved to another net is judged on the net it sits on. switch_overlap_ps is the longer of the two edges' times with both gates beyond their thresholds, and our own row switch_overlap holds it at 0 ps at every corner. In the clean-clone CI run of 6b134fb it is 0 at all 15 corners. The header's gate leaves its threshold 121 to 280 ps before the retention switch's gate reaches its own on entry, and the retention gate leaves 188 to 357 ps before the header's arrives on exit (ff_125 shortest, ss_m40 and ss_27 longest). The planted fault tests/faults/switch_one_node.patch wires the retention switch's gate to GH in the generator and the template alike, so both switches are on while SLEEP is low, and its entry is caught at all 15 corners with 9595 to 9758 ps. The pattern bench reads GH and GR by their labels, so its own switch_overlap_ps would not see that fault, and it does not gate anything.
+**The switches.** benches/switch.sp drives the extracted pswitch alone, loaded with the tile's extracted VDDA capacitance (138.6 fF), through one rising and one falling SLEEP edge. Each switch's threshold is the source-to-gate voltage at which a lone device of its size (one 1 um header finger, the 2 um retention switch) carries 100 nA per square with 0.6 V across it, its gate ramped in the same deck. benches/switch_post.py finds the net on each switch's gates in the netlist that signoff simulated, so a gate moved to another net is judged on the net it sits on. switch_overlap_ps is the longer of the two edges' times with both gates beyond their thresholds, and our own row switch_overlap holds it at 0 ps at every corner. In the clean-clone CI run of 6b134fb it is 0 at all 15 corners. The header's gate leaves its threshold 121 to 280 ps before the retention switch's gate reaches its own on entry, and the retention gate leaves 188 to 357 ps before the header's arrives on exit (ff_125 shortest, ss_m40 and ss_27 longest). The planted fault tests/faults/switch_one_node.patch wires the retention switch's gate to GH in the generator and the template alike, so both switches are on while SLEEP is low, and its entry is caught at all 15 corners with 9595 to 9758 ps. The pattern bench finds the switches' gates in its simulated netlist in the same way. Under that fault the retention switch stays off through the sleep, VDDA never comes within 20 mV of VRET, and the pattern bench's post script refuses the run (`signoff sim` at tt_27 in a patched copy), so the pattern rows fail as well.
 
 **Entry.** The retention switch closes with VDDA still at 1.199 to 1.209 V, so the array's charge flows into VRET: 221.7 to 228.6 fC at the six corners. This is inherent in a switched retention rail and harmless to a regulator that can sink it, so the datasheet states it for the system's decoupling rather than a row holding it. The extraction's own VDDA capacitance (138.6 fF) explains only a third of it (80.2 fC at tt_27). A small-signal run of the sleeping tile driven from VRET at 10 kHz (the deck that tests/test_supply_hand.py builds, run outside the test on the extraction of the layouts of this change, which are those of c1d655c) gives 434.8 fF at tt_27, the devices on VDDA and the storage nodes that follow it included. Times VDDA's fall from 1199 mV to VRET + 20 mV that is 251.7 fC, 11 % above the bench's 227.2 fC because the junctions are larger at 0.6 V than on average over the fall. tests/test_supply_hand.py holds the bench within 20 % of that figure and the wire capacitance under half of the whole. VDDA reaches VRET + 20 mV 2.9 to 8.5 ns after SLEEP rises in the pattern bench and 3.1 to 9.4 ns in the wake bench's history runs, within the 15 ns least sleep time.
 
