@@ -66,7 +66,7 @@ The project does not wrap signoff, so the three `blemra check` commands stay map
 | sleep (arr8x8) | benches/sleep.sp | vdda_mv, vdda_offset_mv, sleep_current_na, vdd_sleep_na, vret_sleep_na (what each supply delivers, negative when it sinks; sleep_current_na sums the two with a sinking supply counted as 0), data_errors (latches off the stored checkerboard), rbl_lost (columns whose DOUT is not high) |
 | switch (pswitch, with the tile's extracted VDDA capacitance) | benches/switch.sp, benches/switch_post.py | switch_overlap_ps (the longer of the two SLEEP edges' times with both switches beyond their thresholds), vth_header_mv, vth_retention_mv (constant-current thresholds of lone devices of the switches' sizes), entry_gap_ps, exit_gap_ps |
 | pattern (arr8x8) | benches/pattern.sp, typed out by benches/pattern_deck.py; benches/pattern_post.py | bit_errors (every wrong DOUT at the end of a read window), bits_checked (bits read back after the retention interval), vdda_droop_mv, switch_overlap_ps, vret_entry_fc (charge into VRET as the tile enters the sleep), vdda_close_mv, entry_ns, retention_ns |
-| wake (arr8x8) | benches/wake.sp, benches/wake_post.py | first_read_ns (SLEEP falling to the end of the first read's window; 26 when a read fails), wake_errors, entry_ns (SLEEP rising to VDDA within 20 mV of VRET), vdda_up_ns, dout_dc_ns, dout_history_ns |
+| wake (arr8x8) | benches/wake.sp, benches/wake_post.py | first_read_ns (SLEEP falling to the end of the first read's window; 26 when a read fails or a precharge comes before VDDA is back), wake_errors, early_accesses, entry_ns (SLEEP rising to VDDA within 20 mV of VRET), vdda_up_ns, dout_dc_ns, dout_history_ns |
 
 ## Wake time
 
