@@ -120,7 +120,7 @@ The tile is either active, with VDDA on VDD through the header, or in retention,
 | write: DIN held from 0.5 ns before WL rises to 0.5 ns after it falls, WL pulse | 1 ns |
 | read: PRE_N low before the read, then released 0.1 ns before RWL rises | 0.9 ns |
 | read window (RWL width), the read time | 5 ns |
-| last access to SLEEP rising, with PRE_N high | 0.5 ns |
+| last WL or RWL falling to SLEEP rising, PRE_N high from 0.5 ns before SLEEP | 1 ns |
 | least sleep time, SLEEP rising to SLEEP falling | 15 ns |
 | wake time, SLEEP falling (half swing) to the first precharge | 2 ns |
 | first read after a wake, SLEEP falling to the end of its read window | 7.925 ns |
@@ -132,7 +132,7 @@ WL, RWL and PRE_N stay inactive while SLEEP is high and until the wake time has 
 benches/pattern.sp is typed out by benches/pattern_deck.py from its schedule, and runs on the extracted tile at the six corners of the locked rows pattern_errors and pattern_bits (tt_27, ss_m40, ss_125, ff_125, sf_m40 and fs_125):
 
 - The operating point starts every latch on the inverse of its row's background word, with every RWL high as after a read. The background write then writes all eight rows one at a time, each with its own word, so all 64 bits flip through the header.
-- 16 write and read cycles alternate between rows 0 and 7, each with a new word (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0, 0x96 and 0xFF on row 0, 0xA5, 0x5A, 0xC3, 0x3C, 0x99, 0x66, 0x69 and 0x00 on row 7). Every bit of both rows is written to 0 four times and to 1 four times, and the schedule check refuses a schedule that writes one twice fewer.
+- 16 write and read cycles alternate between rows 0 and 7, each with a new word (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0, 0x96 and 0xFF on row 0, 0xA5, 0x5A, 0xC3, 0x3C, 0x99, 0x66, 0x69 and 0x00 on row 7). Every bit of both rows is written to 0 four times and to 1 four times, and the generator refuses a schedule in which any bit is written to 0 or to 1 fewer than twice.
 - The last cycles read 0xFF from row 0, then 0x00 from row 7 (a read 0), and row 0 is rewritten to 0x00 without a read. Row 0 therefore enters the sleep after a read 1 and a rewrite, with G9 low, and row 7 after a read 0, with G9 high (RP3).
 - PRE_N goes high and SLEEP rises 0.5 ns later. SLEEP stays high for the least sleep time and 1 us, so VDDA stays within 20 mV of VRET for at least 1 us. The post script refuses a run in which it does not.
 - At the wake time every row is read back, row 0 first.
@@ -142,7 +142,7 @@ benches/pattern_post.py rebuilds what each row holds from DIN during each WL pul
 - bit_errors, every DOUT that is not the stored bit when RWL falls or was not high as RWL rose, over all 24 reads;
 - bits_checked, the cells read after the sleep that were last written before it, each counted once;
 - vdda_droop_mv, the largest drop of VDDA below VDD from WL rising to 0.5 ns after it falls, over every write (each a full-row write);
-- switch_overlap_ps, as the switch bench below computes it, from GH and GR and two lone probe devices of the switches' sizes in the same deck;
+- switch_overlap_ps, as the switch bench below computes it, from the nets on the switches' gates in the simulated netlist and two lone probe devices of the switches' sizes in the same deck;
 - vret_entry_fc, the net charge into VRET from SLEEP rising until VDDA is within 20 mV of VRET, and vdda_close_mv, VDDA where the retention switch's gate passes its threshold;
 - entry_ns and retention_ns, SLEEP rising to VDDA within 20 mV of VRET, and from there to SLEEP falling.
 
