@@ -192,10 +192,19 @@ These are the findings DR1 to DR10 of the design review.
        signoff's figures 5 s; 1740 core-seconds). The same clone on 8 cores
        took 5 min 11 s in a clone of the same commit. At 763d211 the 2-core run had taken 28.3 min and
        3135 core-seconds, most of it in the sleep bench's operating point
-       (benches/studies/sleep_convergence.md). benches/drv.sp finds VDDA by bisection
-       on a 5 mV grid in one ngspice run (nine trials for each bitline
-       polarity), and the wake bisection comes with its bench. Both study drivers below run ngspice with one thread
-       and at most nproc runs at a time.
+       (benches/studies/sleep_convergence.md). With the pattern, wake and
+       switch benches added, a clean clone of 8e8ed1b under ``taskset -c
+       0,1`` passed in 26 min 51 s (install 15 s, build 14 s, unit tests
+       187 s, signoff 1382 s of which spec 1111 s and faults 270 s, tests on
+       signoff's figures 12 s; 3116 core-seconds). In the 8-core
+       clean-clone CI run of 6b134fb the array benches (read, wake,
+       pattern, sleep and switch) took 1982 core-seconds by the times of
+       their run folders, within the 60 core-minutes that the architecture
+       allows them. benches/drv.sp finds
+       VDDA by bisection on a 5 mV grid in one ngspice run (nine trials for
+       each bitline polarity). The wake bench bisects only under ``make
+       wake``, outside CI. Both study drivers below run ngspice with one
+       thread and at most nproc runs at a time.
    * - DR9
      - medium
      - An operating point cannot keep G9 high after a read 0, so a leakage
