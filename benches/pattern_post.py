@@ -7,7 +7,7 @@ import numpy as np
 
 from read_post import ReadError, at, crossings, din, dout, pulses
 from switch_post import SwitchError, beyond, gate_waves, margins, overlap, statements, switch_gates, threshold
-from wrdata import WrdataError, read_columns, run_folder
+from wrdata import WrdataError, read_table, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
@@ -42,14 +42,6 @@ SIGNALS = ["v(sleep)", "v(pre_n)", "v(vdd)", "v(vret)", "v(probe_g)", "vdda", "g
 def names():
     return (["time"] + SIGNALS + [wl(row) for row in range(ROWS)] + [rwl(row) for row in range(ROWS)]
             + [din(column) for column in range(COLUMNS)] + [dout(column) for column in range(COLUMNS)])
-
-
-def read_table(path):
-    wanted = names()
-    data = dict(zip(wanted, read_columns(path, wanted, MIN_POINTS)))
-    if np.any(np.diff(data["time"]) <= 0):
-        raise PatternError(f"{path}: time does not rise")
-    return data
 
 
 # ACCESSES
@@ -247,7 +239,7 @@ def figures(data, supply, gates):
 def main():
     try:
         folder, supply = run_folder()
-        data = read_table(os.path.join(folder, DATA_FILE))
+        data = read_table(os.path.join(folder, DATA_FILE), names(), MIN_POINTS)
         lines, messages = figures(data, supply, tile_gates(os.path.join(folder, NETLIST_FILE)))
     except (WrdataError, PatternError, ReadError, SwitchError) as error:
         print(f"pattern_post: {error}", file=sys.stderr)

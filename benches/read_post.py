@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns, run_folder
+from wrdata import WrdataError, read_table, run_folder
 
 DATA_FILE = "read.dat"
 COLUMNS = 8
@@ -46,15 +46,6 @@ def names():
 
 
 # READING
-
-def read_table(path):
-    """Every column that the deck writes, by name."""
-    wanted = names()
-    data = dict(zip(wanted, read_columns(path, wanted, MIN_POINTS)))
-    if np.any(np.diff(data["time"]) <= 0):
-        raise ReadError(f"{path}: time does not rise")
-    return data
-
 
 def crossings(time, wave, level, rising):
     """Times at which wave crosses level in the given sense, linearly interpolated."""
@@ -216,7 +207,7 @@ def figures(data, supply):
 def main():
     try:
         folder, supply = run_folder()
-        data = read_table(os.path.join(folder, DATA_FILE))
+        data = read_table(os.path.join(folder, DATA_FILE), names(), MIN_POINTS)
         lines, messages = figures(data, supply)
     except (WrdataError, ReadError) as error:
         print(f"read_post: {error}", file=sys.stderr)

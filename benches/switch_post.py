@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_columns, run_folder
+from wrdata import WrdataError, read_table, run_folder
 
 DATA_FILE = "switch.dat"
 NETLIST_FILE = "cells.spice"  # the netlist that signoff simulated, in the run folder
@@ -23,13 +23,6 @@ class SwitchError(Exception):
 
 
 # READING
-
-def read_table(path):
-    data = dict(zip(COLUMNS, read_columns(path, COLUMNS, MIN_POINTS)))
-    if np.any(np.diff(data["time"]) <= 0):
-        raise SwitchError(f"{path}: time does not rise")
-    return data
-
 
 def statements(path):
     """The netlist's statements with continuations joined and comments dropped."""
@@ -239,7 +232,7 @@ def figures(data, gates, supply):
 def main():
     try:
         folder, supply = run_folder()
-        data = read_table(os.path.join(folder, DATA_FILE))
+        data = read_table(os.path.join(folder, DATA_FILE), COLUMNS, MIN_POINTS)
         gates = switch_gates(os.path.join(folder, NETLIST_FILE))
         lines, messages = figures(data, gates, supply)
     except (WrdataError, SwitchError) as error:

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from read_post import ReadError, at, crossings, din, dout, pulses
-from wrdata import WrdataError, read_columns, run_folder
+from wrdata import WrdataError, read_table, run_folder
 
 RUNS = {"dc_row0": "wake_1_0.dat", "dc_row7": "wake_1_1.dat", "history_row0": "wake_0_0.dat",
         "history_row7": "wake_0_1.dat"}
@@ -29,14 +29,6 @@ def names():
     found += [din(column) for column in range(COLUMNS)] + [dout(column) for column in range(COLUMNS)]
     found += [stored(row, column) for row in TESTED for column in range(COLUMNS)]
     return found
-
-
-def read_table(path):
-    wanted = names()
-    data = dict(zip(wanted, read_columns(path, wanted, MIN_POINTS)))
-    if np.any(np.diff(data["time"]) <= 0):
-        raise WakeError(f"{path}: time does not rise")
-    return data
 
 
 def highs(data, name, supply):
@@ -165,7 +157,7 @@ def main():
         results = {}
         for name, file in RUNS.items():
             try:
-                results[name] = judge(read_table(os.path.join(folder, file)), supply)
+                results[name] = judge(read_table(os.path.join(folder, file), names(), MIN_POINTS), supply)
             except WakeError as error:
                 raise WakeError(f"{file}: {error}")
         lines, messages = figures(results)

@@ -42,6 +42,14 @@ def read_columns(path, names, min_points):
     return [table[:, header.index(name)] for name in names]
 
 
+def read_table(path, names, min_points):
+    """read_columns as a dict by name, refused unless the column time rises at every sample."""
+    data = dict(zip(names, read_columns(path, names, min_points)))
+    if np.any(np.diff(data["time"]) <= 0):
+        raise WrdataError(f"{path}: time does not rise")
+    return data
+
+
 def run_folder():
     """The run folder and supply that signoff gives a post script, from SIGNOFF_DIR and SIGNOFF_VDD."""
     folder = os.environ.get("SIGNOFF_DIR")

@@ -238,3 +238,14 @@ def test_wake_time_covers_the_bisection():
     wake_time_ns = deck_seconds("wake_time") * 1e9
     late = {corner: start for corner, start in starts.items() if start > wake_time_ns}
     assert not late, f"the datasheet's wake time of {wake_time_ns:g} ns is under the bisection at {late}"
+
+
+def test_time_that_does_not_rise_fails(tmp_path):
+    write_runs(tmp_path)
+    path = tmp_path / "wake_1_1.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[39]
+    path.write_text("\n".join(lines) + "\n")
+    done, _ = post(tmp_path)
+    assert done.returncode == 1
+    assert "wake_1_1.dat: time does not rise" in done.stderr
