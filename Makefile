@@ -30,20 +30,28 @@ $(KPEX_VENV)/installed:
 	touch $@
 
 # LAYOUTS AND NETLISTS
+# Every layout passes the coverage check as it is built, or it is removed so that the next make draws it again.
+covered = $(BLEMRA) coverage $(1) || { rm -f $(1); exit 1; }
+
 build/cell11t.gds build/spice/cell11t.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) cell cell11t --sizes $(SIZES) -o build/cell11t.gds
+	$(call covered,build/cell11t.gds)
 
 build/colper.gds build/spice/colper.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) schematic/colper.spice
 	$(BLEMRA) cell colper --sizes $(SIZES) --periphery $(PERIPHERY) -o build/colper.gds
+	$(call covered,build/colper.gds)
 
 build/core8x8.gds build/spice/core8x8.spice &: $(SOURCES) $(SIZES)
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --sizes $(SIZES) -o build/core8x8.gds
+	$(call covered,build/core8x8.gds)
 
 build/pswitch.gds build/spice/pswitch.spice &: $(SOURCES) schematic/pswitch.spice $(PERIPHERY)
 	$(BLEMRA) cell pswitch --periphery $(PERIPHERY) -o build/pswitch.gds
+	$(call covered,build/pswitch.gds)
 
 build/arr8x8.gds build/spice/arr8x8.spice &: $(SOURCES) $(SIZES) $(PERIPHERY) schematic/colper.spice schematic/pswitch.spice
 	$(BLEMRA) array cell11t --rows 8 --cols 8 --header --sizes $(SIZES) --periphery $(PERIPHERY) -o build/arr8x8.gds
+	$(call covered,build/arr8x8.gds)
 
 # SIZING
 # the full study, outside CI; it rewrites the committed sizes file

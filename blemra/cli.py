@@ -10,7 +10,7 @@ from pathlib import Path
 
 from blemra import array, netlist, sizes, tech
 from blemra.cells import INPUTS, NAMES
-from blemra.checks import pex_compare
+from blemra.checks import coverage, pex_compare
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff", "sram11t.toml")
@@ -239,6 +239,15 @@ def command_pex(arguments):
     print("\n".join(pex_compare.report(rows, arguments.limit)))
 
 
+def command_coverage(arguments):
+    try:
+        lines, passed = coverage.main(arguments.gds, arguments.cell)
+    except coverage.CoverageError as error:
+        raise SystemExit(f"error: {error}")
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
 def parser():
     top = Parser(prog="blemra", description="Layout primitives and a decoupled-read 11T SRAM on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -290,6 +299,11 @@ def parser():
     size.add_argument("--study", default=str(STUDY.relative_to(ROOT)),
                       help=f"folder that keeps the study and its runs (default {STUDY.relative_to(ROOT)})")
     size.set_defaults(run=command_size)
+
+    check = commands.add_parser("coverage", help="check tie reach, guard rings and strap continuity of a built layout")
+    check.add_argument("gds", help="the layout (build/CELL.gds)")
+    check.add_argument("--cell", help="the cell to check (default: the file's one top cell)")
+    check.set_defaults(run=command_coverage)
 
     pex = commands.add_parser("pex", help="compare each net's total capacitance in Magic's and kpex's extraction")
     pex.add_argument("magic", help="Magic's flat netlist (build/extracted/arr8x8.spice)")

@@ -11,16 +11,18 @@ that precedes a read.
 
 The project holds the cell11t schematic and layout, the 8x8 cell core
 core8x8 drawn by the Tiler, the tile arr8x8 with its column periphery and
-supply switch, the cell and tile benches and signoff/sram11t.toml with seven
-planted faults: Q shorted to N
+supply switch, the cell and tile benches, the coverage check that runs on
+every layout, and signoff/sram11t.toml with nine planted faults: Q shorted to N
 in the layout (entries lvs, spec:read_snm and spec:read_snm_ratio), gates
 grown until their source and drain contacts stand closer to poly than Cnt.f
 (the drc item cell11t/Cnt.f), the pull-up pair four times wider
 (spec:write_margin), a VSS rail of the core cut off from all metal
 (lvs), the retention switch driven with the wrong sense (spec:sleep_offset
 and spec:sleep_data), the header tied on (spec:sleep_vret and
-spec:sleep_offset) and both switches driven from one node
-(spec:switch_overlap). Every cell-level row of
+spec:sleep_offset), both switches driven from one node
+(spec:switch_overlap), a VSS strap of the core cut open and the right side
+of the tile's outer guard ring left out (both caught by the coverage
+check). Every cell-level row of
 the specification is met on the extracted cell, and every row of the tile,
 the pattern rows included, on the extracted tile. Every other part is listed in signoff/pending under
 the key given in the tables until it exists. Keys of the form
@@ -77,11 +79,16 @@ These are the findings DR1 to DR10 of the design review.
        refuses it ("reaches the rest of its net only through the well or
        substrate"), and the entry ``vss_cut_off`` was caught in
        ``signoff run signoff/sram11t.toml`` (faults 5 of 6, the sixth being
-       the listed miss of DR1). The opened-strap fault and the coverage
-       check wait in ``blemra:fault:vss_strap_open`` and
-       ``blemra:own-checks``; each Metal3 strap of core8x8 is drawn as one
-       shape from ring to ring, which tests/test_tiler.py checks on a
-       made-up cell.
+       the listed miss of DR1). The coverage check
+       (blemra/checks/coverage.py, which ``make`` runs on every layout it
+       draws) finds the six supply straps of core8x8 and arr8x8 and asks
+       that each runs from the bottom of the core's ring to its top as one
+       shape. tests/faults/vss_strap_open.patch cuts the middle VSS strap
+       for 0.5 um. ``signoff run signoff/sram11t.toml --only lvs`` on the
+       patched copy passed all 10 items, so lvs alone would not see it, and
+       the command entry ``vss_strap_open`` was caught in the clean-clone
+       CI run of COMMIT. tests/test_coverage.py holds a strap cut by one
+       grid step and a missing strap.
    * - DR3
      - high
      - At ss_m40 the cell sinks only a few uA, and the schematic column lacks

@@ -27,6 +27,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell library is only registered there; the `blemra` command starts it with `KLAYOUT_PATH` pointing at the kit. Every such run gets a temporary folder of its own (`TMPDIR`), because the kit writes its preprocessed device modules to fixed names in the temporary folder while it registers, and klayout runs that share the folder (such as the fault copies that signoff builds in parallel) lose the library. A missing or garbled sizes file, a width off the 10 nm grid, or a width outside the sizing range of 0.15 to 2.0 um stops the command with an error and writes nothing. The periphery's sizes file (tests/cases/sizes_periphery.json, fixed sizes outside the sizing study) holds the colper and pswitch sizes; a file without the part a command draws, or with a size off the grid or out of range, is refused in the same way, and so is `--periphery` without `--header`. `blemra array` also refuses any cell but cell11t and any shape but 8 rows by 8 columns, which is all this release builds. Every refusal is one line starting `error:`.
 
+## Coverage check
+
+`python3 -m blemra coverage build/CELL.gds` checks the ties, guard rings and straps of a built layout, and `make` runs it on every layout it draws. A layout that fails is removed, so the build stops there and draws it again next time.
+
+- Every nmos diffusion lies within 20 um (the distance of the kit's latch-up rules LU.a and LU.b) of a substrate tie, and every pmos diffusion within 20 um of an n-tap in its own n-well. The kit's rules accept a tie in any well.
+- core8x8 and arr8x8 are enclosed by a closed p-tap ring, and in colper, pswitch and arr8x8 every n-well outside the core's ring by a closed n-tap ring of its own.
+- In core8x8 and arr8x8, each of the six VSS and VDDA straps (Metal3 joined to a tie through a via stack) is one shape from the bottom side of the core's ring to its top side (design review DR2).
+
+It prints a line for each violation with its place in um, then a summary line with the counts, and exits 1 if there is a violation. cell11t, a lone cell, has no ring or straps to check. A missing, empty or unreadable GDS, a file with no cell, an unknown `--cell` and a cell without coverage rules are refused with one line starting `error:`.
+
+The LU.b and wide-metal spacing scripts of the architecture's own checks are not built, because signoff's drc runs those rules of the kit's deck and the project writes no check that signoff makes (`blemra:own-checks`).
+
 ## Commands of the flow
 
 The flow of the design names the commands below. Those not built yet are rows of `signoff/pending`.
