@@ -1,6 +1,3 @@
-import math
-import re
-
 import klayout.db as db
 import pytest
 
@@ -10,7 +7,6 @@ from blemra.prim import draw
 from blemra.prim.tapring import ring
 from tests.geometry import fresh
 
-TAPS_ONLY = coverage.Rules(tile_ring=False, well_rings=False, straps=0)
 TILE = coverage.Rules(tile_ring=True, well_rings=False, straps=0)
 WELLS = coverage.Rules(tile_ring=False, well_rings=True, straps=0)
 
@@ -40,109 +36,12 @@ def kinds(report):
     return [kind for kind, _ in report.violations]
 
 
-def distance_in(text):
-    return float(re.search(r"([0-9.]+) um from the nearest", text).group(1))
-
-
 def cut(cell, spec, x0, y0, x1, y1):
     """Take a box out of a layer of the cell."""
     shapes = cell.shapes(draw.layer(cell, spec))
     kept = db.Region(shapes) - db.Region(db.DBox(x0, y0, x1, y1).to_itype(tech.DBU))
     shapes.clear()
     shapes.insert(kept)
-
-
-# TIE REACH
-@pytest.mark.parametrize("far, passes", [(19.99, True), (20.01, False)])
-def test_nmos_reach_either_side_of_the_limit(far, passes):
-    cell = fresh()
-    tap(cell, "p", 0, 0, 0.5, 0.5)
-    device(cell, 0.5 + far - 1.0, 0, 0.5 + far, 0.3)
-    report = judge(cell, TAPS_ONLY)
-    assert report.passed == passes
-    if not passes:
-        assert kinds(report) == ["uncovered nmos"]
-        assert distance_in(report.violations[0][1]) == pytest.approx(far, abs=0.002)
-
-
-@pytest.mark.parametrize("far, passes", [(19.99, True), (20.01, False)])
-def test_pmos_reach_either_side_of_the_limit(far, passes):
-    cell = fresh()
-    draw.box(cell, tech.NWELL, -1, -1, far + 2, 1.5)
-    tap(cell, "n", 0, 0, 0.5, 0.5)
-    device(cell, 0.5 + far - 1.0, 0, 0.5 + far, 0.3, pmos=True)
-    report = judge(cell, TAPS_ONLY)
-    assert report.passed == passes
-    assert kinds(report) == ([] if passes else ["uncovered pmos"])
-
-
-def test_a_tie_in_another_well_does_not_cover_a_pmos():
-    cell = fresh()
-    draw.box(cell, tech.NWELL, -1, -1, 3, 1.5)
-    draw.box(cell, tech.NWELL, 6, -1, 40, 1.5)
-    tap(cell, "n", 0, 0, 0.5, 0.5)
-    tap(cell, "n", 38, 0, 38.5, 0.5)
-    device(cell, 7, 0, 8, 0.3, pmos=True)
-    report = judge(cell, TAPS_ONLY)
-    assert kinds(report) == ["uncovered pmos"]
-    assert distance_in(report.violations[0][1]) == pytest.approx(31.0)  # to the tie at 38 um, not the one at 0.5 um
-
-
-def test_reported_distance_against_a_hand_calculation():
-    # The diffusion's far corner (16.5, 16.5) is 15.5 um from the tie's corner (1, 1) in x and in y.
-    cell = fresh()
-    tap(cell, "p", 0, 0, 1, 1)
-    device(cell, 16, 16, 16.5, 16.5)
-    report = judge(cell, TAPS_ONLY)
-    text = report.violations[0][1]
-    assert distance_in(text) == pytest.approx(math.hypot(15.5, 15.5), abs=0.002)
-    assert text.startswith("at (16.5, 16.5) um")
-
-
-def test_a_diagonal_just_inside_the_reach_passes():
-    # Far corner (13, 16.49) from the tie's corner (1, 1): 12 and 15.49 um, 19.594 um in all.
-    cell = fresh()
-    tap(cell, "p", 0, 0, 1, 1)
-    device(cell, 12, 16, 13, 16.49)
-    assert judge(cell, TAPS_ONLY).passed
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_nearest_tie_and_farthest_point_in_either_order(order):
-    ties = [db.Box(0, 0, 1000, 1000), db.Box(30000, 0, 31000, 1000)]  # 1 um ties at 0 and 30 um
-    region = db.Region()
-    for index in order:
-        region.insert(ties[index])
-    assert coverage.point_distance(db.Point(25000, 500), region) == pytest.approx(5000)
-    assert coverage.point_distance(db.Point(5000, 500), region) == pytest.approx(4000)
-
-    # an L whose arms end 21 and 24 um from a tie at the origin, drawn from either end
-    points = [db.Point(21000, 0), db.Point(24000, 0), db.Point(24000, 3000), db.Point(23000, 3000),
-              db.Point(23000, 1000), db.Point(21000, 1000)]
-    piece = db.Polygon(points if order == (0, 1) else list(reversed(points)))
-    distance, x, y = coverage.farthest(piece, db.Region(db.Box(-1000, -1000, 0, 0)))
-    assert (x, y) == (24000, 3000)
-    assert distance == pytest.approx(math.hypot(24000, 3000))
-
-
-def test_two_uncovered_devices_are_both_reported():
-    cell = fresh()
-    tap(cell, "p", 0, 0, 0.5, 0.5)
-    device(cell, 25, 0, 26, 0.3)
-    device(cell, 21, 5, 22, 5.3)
-    report = judge(cell, TAPS_ONLY)
-    assert kinds(report) == ["uncovered nmos", "uncovered nmos"]
-    assert report.violations[0][1].startswith("at (26.0, 0.3) um: 25.5 um")
-    assert report.violations[1][1].startswith("at (22.0, 5.3) um: 22.029 um")
-
-
-def test_a_diffusion_across_a_well_edge():
-    cell = fresh()
-    draw.box(cell, tech.NWELL, 0.5, -1, 3, 1)
-    tap(cell, "p", -2, 0, -1.5, 0.5)
-    tap(cell, "n", 2, 0, 2.5, 0.5)
-    device(cell, 0, 0, 1, 0.3)
-    assert "mixed diffusion" in kinds(judge(cell, TAPS_ONLY))
 
 
 # GUARD RINGS
@@ -298,14 +197,15 @@ def test_a_missing_or_unruled_top_cell_fails(tmp_path, capsys):
 
 
 def test_the_command_exits_1_on_a_violation(tmp_path, capsys):
-    cell = fresh("cell11t")
-    tap(cell, "p", 0, 0, 0.5, 0.5)
-    device(cell, 21, 0, 22, 0.3)
-    path = write(cell, tmp_path / "cell11t.gds")
+    cell = well_with_ring(closed=False)
+    cell.name = "colper"
+    path = write(cell, tmp_path / "colper.gds")
     assert cli.main(["coverage", str(path)]) == 1
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith("coverage cell11t: uncovered nmos at (")
-    assert printed[-1].endswith("1 violation")
+    assert printed[0] == ("coverage colper: open well ring at (3.0, 2.5) um: the n-well spanning (-0.5, -0.5) to "
+                          "(6.5, 5.5) um holds 1 pmos diffusion that no closed n-tap ring of its own encloses")
+    assert printed[-1] == ("coverage colper: 0 nmos and 1 pmos diffusions, 0 closed rings, 0 straps from ring to "
+                           "ring; 1 violation")
 
 
 @pytest.mark.parametrize("core_left", [True, False])
@@ -321,3 +221,24 @@ def test_straps_are_judged_in_the_inner_ring_with_most_diffusions(core_left):
     report = judge(cell, coverage.Rules(tile_ring=True, well_rings=False, straps=2))
     assert report.passed, report.lines()
     assert report.counts == {"nmos": 3, "pmos": 0, "rings": 3, "straps": 2}
+
+
+@pytest.mark.parametrize("ringed", [True, False])
+def test_a_well_of_the_core_needs_no_ring_and_one_outside_it_does(ringed):
+    """A core ring inside an outer ring, as in arr8x8: the n-well in the core is tied by its rail alone, and
+    the n-well between the two rings needs a closed n-tap ring."""
+    cell = strapped_tile()
+    draw.box(cell, tech.NWELL, 1, 14, 9, 17)
+    device(cell, 3, 15, 4, 15.3, pmos=True)
+    tap(cell, "n", 6, 15, 6.5, 15.5)
+    draw.box(cell, tech.NWELL, 12.5, 2.5, 19.5, 8.5)
+    device(cell, 15, 5, 16, 5.3, pmos=True)
+    if ringed:
+        ring(cell, "n", 13, 3, 19, 8)
+    else:
+        tap(cell, "n", 17, 5, 17.5, 5.5)
+    ring(cell, "p", -2, -2, 22, 22)
+    report = judge(cell, coverage.Rules(tile_ring=True, well_rings=True, straps=2))
+    assert kinds(report) == ([] if ringed else ["open well ring"])
+    if not ringed:
+        assert report.violations[0][1].startswith("at (16.0, 5.5) um")

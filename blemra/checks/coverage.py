@@ -1,13 +1,9 @@
 import dataclasses
-import math
 from pathlib import Path
 
 import klayout.db as db
 
 from blemra import tech
-
-TIE_REACH = tech.LATCHUP_TIE_DISTANCE  # LU.a and LU.b
-CIRCLE_POINTS = 256  # the reach is a polygon inscribed in its circle, 1.5 nm short of it between vertices
 
 
 class CoverageError(Exception):
@@ -100,35 +96,6 @@ def span(box, layout):
     return f"({um(box.left, layout)}, {um(box.bottom, layout)}) to ({um(box.right, layout)}, {um(box.top, layout)}) um"
 
 
-def reach(ties, distance, layout):
-    """Everything within distance of ties, as the union of each tie piece grown by an inscribed polygon."""
-    radius = distance / layout.dbu
-    circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
-                                  round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
-                         for k in range(CIRCLE_POINTS)])
-    return ties.decompose_convex_to_region().minkowski_sum(circle).merged()
-
-
-def point_distance(point, ties):
-    """Distance in database units from a point to the nearest tie, 0 inside one."""
-    if ties.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
-        return 0.0
-    best = math.inf
-    for edge in ties.edges().each():
-        dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
-        length = dx * dx + dy * dy
-        t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
-        best = min(best, math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy))
-    return best
-
-
-def farthest(piece, ties):
-    """The point of an uncovered piece farthest from the ties among its corners and centre, and its distance."""
-    points = list(piece.each_point_hull()) + [piece.bbox().center()]
-    distances = [(point_distance(point, ties), point.x, point.y) for point in points]
-    return max(distances)
-
-
 def closed_rings(taps):
     """Tap pieces with at least one hole, each as (piece, its holes as a region)."""
     found = []
@@ -140,7 +107,7 @@ def closed_rings(taps):
 
 # CHECK
 def check(layout, top, rules):
-    """Tie reach, guard rings and strap continuity of one cell. Returns a Report."""
+    """Guard rings and strap continuity of one cell. Returns a Report."""
     def layer(spec):
         return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
 
@@ -153,26 +120,10 @@ def check(layout, top, rules):
     diffusions = activ.interacting(poly)
     nmos = diffusions.outside(well)
     pmos = diffusions.inside(well)
-    for piece in (diffusions - nmos - pmos).each():
-        violations.append(("mixed diffusion", f"at {place(piece.bbox(), layout)}: it crosses an n-well's edge"))
     ties = activ.not_interacting(poly).interacting(cont)
     ptaps = ties.outside(well).inside(psd)
     ntaps = ties.inside(well).outside(psd)
-
-    # TIE REACH
-    uncovered = nmos - reach(ptaps, TIE_REACH, layout)
-    for piece in sorted(uncovered.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
-        violations.append(("uncovered nmos", tie_text(piece, ptaps, "p-tap", layout)))
     wells = list(well.each())
-    for piece in wells:
-        own = db.Region(piece)
-        inside = pmos.inside(own)
-        if inside.is_empty():
-            continue
-        taps = ntaps.inside(own)
-        left = inside - reach(taps, TIE_REACH, layout) if not taps.is_empty() else inside
-        for part in sorted(left.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
-            violations.append(("uncovered pmos", tie_text(part, taps, "n-tap in its own n-well", layout)))
 
     # GUARD RINGS
     prings = closed_rings(ptaps)
@@ -201,8 +152,8 @@ def check(layout, top, rules):
             enclosed = [inside.not_inside(holes) for ring, holes in nrings if not db.Region(ring).inside(own).is_empty()]
             if not any(part.is_empty() for part in enclosed):
                 violations.append(("open well ring", f"at {place(piece.bbox(), layout)}: the n-well spanning "
-                                   f"{span(piece.bbox(), layout)} holds {inside.count()} pmos diffusions that no closed "
-                                   f"n-tap ring of its own encloses"))
+                                   f"{span(piece.bbox(), layout)} holds {plural(inside.count(), 'pmos diffusion')} that no "
+                                   f"closed n-tap ring of its own encloses"))
 
     # STRAPS
     whole = 0
@@ -211,14 +162,6 @@ def check(layout, top, rules):
 
     counts = {"nmos": nmos.count(), "pmos": pmos.count(), "rings": len(prings) + len(nrings), "straps": whole}
     return Report(top.name, violations, counts)
-
-
-def tie_text(piece, ties, what, layout):
-    if ties.is_empty():
-        return f"at {place(piece.bbox(), layout)}: no {what} at all"
-    distance, x, y = farthest(piece, ties)
-    return (f"at ({um(x, layout)}, {um(y, layout)}) um: {um(distance, layout)} um from the nearest {what}, "
-            f"past the {TIE_REACH} um of LU.a and LU.b")
 
 
 def strap_check(layout, core, ties, cont, metal1, via1, metal2, via2, metal3, expected, violations):

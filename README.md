@@ -29,15 +29,14 @@ The generator runs under `klayout -zz -r`, because the kit's SG13_dev PCell libr
 
 ## Coverage check
 
-`python3 -m blemra coverage build/CELL.gds` checks the ties, guard rings and straps of a built layout, and `make` runs it on every layout it draws. A layout that fails is removed, so the build stops there and draws it again next time.
+`python3 -m blemra coverage build/CELL.gds` checks the guard rings and supply straps of a built layout, and `make` runs it on every layout it draws. A layout that fails is removed, so the build stops there and draws it again next time.
 
-- Every nmos diffusion lies within 20 um (the distance of the kit's latch-up rules LU.a and LU.b) of a substrate tie, and every pmos diffusion within 20 um of an n-tap in its own n-well. The kit's rules accept a tie in any well.
-- core8x8 and arr8x8 are enclosed by a closed p-tap ring, and in colper, pswitch and arr8x8 every n-well outside the core's ring by a closed n-tap ring of its own.
-- In core8x8 and arr8x8, each of the six VSS and VDDA straps (Metal3 joined to a tie through a via stack) is one shape from the bottom side of the core's ring to its top side (design review DR2).
+- core8x8 and arr8x8 must be enclosed by a closed p-tap ring. In colper, pswitch and arr8x8, every n-well that holds a pmos and lies outside the core's ring must be enclosed by a closed n-tap ring of its own.
+- In core8x8 and arr8x8, each of the six VSS and VDDA straps (Metal3 joined to a tie through a via stack) must be one shape from the bottom side of the core's ring to its top side (design review DR2).
 
 It prints a line for each violation with its place in um, then a summary line with the counts, and exits 1 if there is a violation. cell11t, a lone cell, has no ring or straps to check. A missing, empty or unreadable GDS, a file with no cell, an unknown `--cell` and a cell without coverage rules are refused with one line starting `error:`.
 
-The LU.b and wide-metal spacing scripts of the architecture's own checks are not built, because signoff's drc runs those rules of the kit's deck and the project writes no check that signoff makes (`blemra:own-checks`).
+The architecture's own checks also name the distance from each diffusion to a tie, LU.b in a script of our own and the wide-metal spacing rules. signoff's drc already runs all of them in the kit's decks (LU.a with the tie in the device's own n-well, LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR), and the project writes no check that signoff makes, so they are not built (`blemra:own-checks`).
 
 ## Commands of the flow
 

@@ -242,7 +242,7 @@ Each strap column is 1.40 um wide and contains:
 
 Both straps run from the outer side of the guard ring at the bottom to its outer side at the top, and the VSS strap is stacked onto the ring at both ends. Each strap is one unbroken Metal3 shape.
 
-A cut strap is no open for LVS, because the rails join both halves to the other straps (design review DR2). The coverage check (README, Coverage check) therefore runs on every layout that `make` draws. It finds the supply straps as the Metal3 pieces that reach a tie through one via stack, and it asks that each one reaching the core's ring runs from its bottom side to its top side as one shape, six in all. The same run checks that the core and the tile are enclosed by closed P+ rings, that each n-well of the periphery has its own closed n-tap ring, and that every diffusion lies within 20 um of a tie of its own body. The fault vss_strap_open cuts the middle column's VSS strap for 0.5 um halfway up row 3, and guard_ring_removed leaves out the taps of the outer ring's right side. Both are command faults of signoff/sram11t.toml that look for the check's message.
+A cut strap is no open for LVS, because the rails join both halves to the other straps (design review DR2). The coverage check (README, Coverage check) therefore runs on every layout that `make` draws. It finds the supply straps as the Metal3 pieces that reach a tie through one via stack, and it asks that each one reaching the core's ring runs from its bottom side to its top side as one shape, six in all. The same run checks that the core and the tile are enclosed by closed P+ rings and that each n-well of the periphery has its own closed n-tap ring. The fault vss_strap_open cuts the middle column's VSS strap for 0.5 um halfway up row 3, and guard_ring_removed leaves out the taps of the outer ring's right side. Both are command faults of signoff/sram11t.toml that look for the check's message.
 
 The guard ring is a closed P+ tap ring, 0.30 um of Activ with contacts and Metal1 all round, 0.60 um outside the rows and strap columns. The gap keeps pSD.b between the ring's implant and that of the outer VSS ties, and M2.b between the ring's via pads and those of the outer rails. An edge cell on each side runs the VSS rails into the ring. The left edge cell also carries the wordlines across the ring to its outer side, and the bitlines run down over the bottom ring to its outer side, where the column periphery of arr8x8 will connect.
 
