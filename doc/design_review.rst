@@ -87,8 +87,8 @@ These are the findings DR1 to DR10 of the design review.
        for 0.5 um. ``signoff run signoff/sram11t.toml --only lvs`` on the
        patched copy passed all 10 items, so lvs alone would not see it, and
        the command entry ``vss_strap_open`` was caught in the clean-clone
-       CI run of 63258b4 (8 min 14 s on 8 cores). tests/test_coverage.py holds a strap cut by one
-       grid step and a missing strap.
+       CI run of 63258b4 (8 min 14 s on 8 cores). tests/test_coverage.py
+       holds a strap cut by one grid step and a missing strap.
    * - DR3
      - high
      - At ss_m40 the cell sinks only a few uA, and the schematic column lacks
