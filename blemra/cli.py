@@ -300,7 +300,7 @@ def parser():
                       help=f"folder that keeps the study and its runs (default {STUDY.relative_to(ROOT)})")
     size.set_defaults(run=command_size)
 
-    check = commands.add_parser("coverage", help="check tie reach, guard rings and strap continuity of a built layout")
+    check = commands.add_parser("coverage", help="check the guard rings and strap continuity of a built layout")
     check.add_argument("gds", help="the layout (build/CELL.gds)")
     check.add_argument("--cell", help="the cell to check (default: the file's one top cell)")
     check.set_defaults(run=command_coverage)
