@@ -7,7 +7,7 @@ import numpy as np
 
 from read_post import ReadError, at, crossings, din, dout, pulses
 from switch_post import SwitchError, beyond, gate_waves, margins, overlap, statements, switch_gates, threshold
-from wrdata import WrdataError, read_table, run_folder
+from wrdata import WrdataError, print_figures, read_table, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIPHERY = ROOT / "tests" / "cases" / "sizes_periphery.json"
@@ -244,10 +244,7 @@ def main():
     except (WrdataError, PatternError, ReadError, SwitchError) as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 1
-    for message in messages:
-        print(message)
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, messages)
     return 0
 
 

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_table, run_folder
+from wrdata import WrdataError, print_figures, read_table, run_folder
 
 DATA_FILE = "read.dat"
 COLUMNS = 8
@@ -212,10 +212,7 @@ def main():
     except (WrdataError, ReadError) as error:
         print(f"read_post: {error}", file=sys.stderr)
         return 1
-    for message in messages:
-        print(message)
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, messages)
     return 0
 
 

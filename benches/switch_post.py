@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_table, run_folder
+from wrdata import WrdataError, print_figures, read_table, run_folder
 
 DATA_FILE = "switch.dat"
 NETLIST_FILE = "cells.spice"  # the netlist that signoff simulated, in the run folder
@@ -238,10 +238,7 @@ def main():
     except (WrdataError, SwitchError) as error:
         print(f"switch_post: {error}", file=sys.stderr)
         return 1
-    for message in messages:
-        print(message)
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, messages)
     return 0
 
 

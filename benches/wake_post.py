@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from read_post import ReadError, at, crossings, din, dout, pulses
-from wrdata import WrdataError, read_table, run_folder
+from wrdata import WrdataError, print_figures, read_table, run_folder
 
 RUNS = {"dc_row0": "wake_1_0.dat", "dc_row7": "wake_1_1.dat", "history_row0": "wake_0_0.dat",
         "history_row7": "wake_0_1.dat"}
@@ -164,10 +164,7 @@ def main():
     except (WrdataError, WakeError, ReadError) as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
-    for message in messages:
-        print(message)
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, messages)
     return 0
 
 

@@ -50,6 +50,14 @@ def read_table(path, names, min_points):
     return data
 
 
+def print_figures(lines, messages=()):
+    """The messages, then each figure as 'name = value', the form that signoff reads from a post script."""
+    for message in messages:
+        print(message)
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run_folder():
     """The run folder and supply that signoff gives a post script, from SIGNOFF_DIR and SIGNOFF_VDD."""
     folder = os.environ.get("SIGNOFF_DIR")
