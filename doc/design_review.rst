@@ -570,6 +570,25 @@ row sleep_vret.
        tests/test_sleep.py holds the row's judgement on a VRET current of
        +0.001 and -0.001 nA.
 
+Supply tolerance
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 28 26 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - VDD low
+     - medium
+     - At ss_m40 with VDD at 1.08 V, every read 0 leaves DOUT high after
+       the 5 ns window.
+     - arr8x8's operating modes say its figures hold at 1.2 V only.
+     - Read bench runs at 1.08 and 1.14 V on 4d5fc62.
+
 Studies
 -------
 

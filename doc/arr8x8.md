@@ -127,6 +127,8 @@ The tile is either active, with VDDA on VDD through the header, or in retention,
 
 WL, RWL and PRE_N stay inactive while SLEEP is high and until the wake time has passed. The least sleep time covers the entry at every corner (9.43 ns at ss_m40 is the longest, below), and the wake time covers VDDA's return to within 20 mV of VDD at every corner with about twice the margin (the wake table below).
 
+Every figure and time in this document outside this paragraph holds at VDD = 1.2 V, and no supply tolerance is characterised. At ss_m40 a read 0 fails to finish within the 5 ns read window with VDD 10 % low (1.08 V). In the read bench on the extracted tile at that supply, all 16 reads of a 0 leave DOUT high at the end of the window. At 1.14 V every read is right, but RBL needs up to 1081 ps for 100 mV of swing, past the 1000 ps of rbl_swing. Both figures come from `signoff sim signoff/sram11t.toml read --corner ss_m40 --at vdd=1.08,1.14` on 4d5fc62.
+
 ### The pattern test
 
 benches/pattern.sp is typed out by benches/pattern_deck.py from its schedule, and runs on the extracted tile at the six corners of the locked rows pattern_errors and pattern_bits (tt_27, ss_m40, ss_125, ff_125, sf_m40 and fs_125):
